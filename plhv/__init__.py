@@ -1,0 +1,1 @@
+"""plhv: thick-oxide standard cells for IHP SG13G2."""

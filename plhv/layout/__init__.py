@@ -1,0 +1,1 @@
+"""Layout generators of plhv, one module per cell."""

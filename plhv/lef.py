@@ -1,0 +1,244 @@
+"""LEF abstracts of plhv cells, written from their GDS and the row template."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from plhv.layout import row
+
+METALS = [("Metal1", (8, 0), (8, 2))]
+SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+
+
+class LefError(Exception):
+    pass
+
+
+def number(value):
+    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
+def read_layout(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"{path}: no such GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LefError(f"{path}: not a readable GDS file ({error})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise LefError(f"{path}: expected one top cell, found {len(tops)}")
+    return layout, tops[0]
+
+
+def region(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def texts(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return []
+    found = []
+    for shape in cell.shapes(index).each():
+        if shape.is_text():
+            found.append((shape.text.string, shape.text.trans.disp))
+    return found
+
+
+def rectangles(reg):
+    """Rectangles covering a rectilinear region, in a fixed order."""
+    boxes = []
+    for polygon in reg.each_merged():
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = piece.bbox()
+            if db.Polygon(box) != piece:
+                raise LefError(f"shape at {polygon.bbox()} is not rectilinear")
+            boxes.append(box)
+    return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
+
+
+def outline(layout, cell, name):
+    boxes = list(region(layout, cell, row.LAYERS["prBoundary"]).each())
+    if len(boxes) != 1 or not boxes[0].is_box():
+        raise LefError(f"{name}: expected one prBoundary (189/4) rectangle, found {len(boxes)} shapes")
+    box = boxes[0].bbox()
+    dbu = layout.dbu
+    if box.left != 0 or box.bottom != 0:
+        raise LefError(f"{name}: prBoundary must start at 0 0, not {box.left * dbu} {box.bottom * dbu}")
+    width, height = box.width() * dbu, box.height() * dbu
+    try:
+        row.sites(width)
+    except ValueError as error:
+        raise LefError(f"{name}: {error}") from None
+    if abs(height - row.HEIGHT) > row.GRID / 2:
+        raise LefError(f"{name}: height {height:.3f} um is not the row height {row.HEIGHT:.2f} um")
+    return width, height
+
+
+def pin_info(schematic, name):
+    """Directions from the *.PININFO line of the cell's CDL."""
+    if not Path(schematic).is_file():
+        raise LefError(f"{schematic}: no such schematic")
+    text = Path(schematic).read_text()
+    match = re.search(rf"^\.SUBCKT\s+{re.escape(name)}\b.*?^\.ENDS", text, re.M | re.S | re.I)
+    if not match:
+        raise LefError(f"{schematic}: no subcircuit {name}")
+    info = {}
+    for line in match.group(0).splitlines():
+        if line.upper().startswith("*.PININFO"):
+            for item in line.split()[1:]:
+                pin, _, kind = item.partition(":")
+                if kind not in DIRECTIONS:
+                    raise LefError(f"{schematic}: pin {pin} has direction '{kind}'")
+                info[pin] = DIRECTIONS[kind]
+    if not info:
+        raise LefError(f"{schematic}: {name} has no *.PININFO line")
+    return info
+
+
+def pins(layout, cell, name):
+    """Pin rectangles by net: each merged pin shape carries exactly one net's text."""
+    dbu = layout.dbu
+    found = {}
+    for metal, drawing, pin_layer in METALS:
+        shapes = region(layout, cell, pin_layer)
+        labels = texts(layout, cell, (pin_layer[0], 25))
+        drawn = region(layout, cell, drawing)
+        if not (shapes - drawn).is_empty():
+            raise LefError(f"{name}: {metal} pin shape not covered by {metal} drawing")
+        for polygon in shapes.each_merged():
+            nets = {text for text, point in labels if polygon.inside(point)}
+            centre = polygon.bbox().center()
+            if not nets:
+                raise LefError(f"{name}: {metal} pin shape at {centre.x * dbu:.3f} {centre.y * dbu:.3f} has no label")
+            if len(nets) > 1:
+                raise LefError(f"{name}: {metal} pin shape at {centre.x * dbu:.3f} {centre.y * dbu:.3f} has labels {sorted(nets)}")
+            net = nets.pop()
+            found.setdefault(net, {}).setdefault(metal, db.Region()).insert(polygon)
+    return found
+
+
+def obstructions(layout, cell):
+    found = {}
+    for metal, drawing, pin_layer in METALS:
+        rest = region(layout, cell, drawing) - region(layout, cell, pin_layer)
+        if not rest.is_empty():
+            found[metal] = rest
+    return found
+
+
+def write_macro(gds, schematic):
+    layout, cell = read_layout(gds)
+    name = cell.name
+    width, height = outline(layout, cell, name)
+    nets = pins(layout, cell, name)
+    directions = pin_info(schematic, name)
+    missing = sorted(set(directions) - set(nets))
+    extra = sorted(set(nets) - set(directions))
+    if missing:
+        raise LefError(f"{name}: schematic pins {missing} have no pin shape in the layout")
+    if extra:
+        raise LefError(f"{name}: layout pins {extra} are not ports of the schematic")
+    dbu = layout.dbu
+    cls = "CORE WELLTAP" if name == row.TAP_CELL else "CORE"
+
+    lines = [
+        f"MACRO {name}",
+        f"  CLASS {cls} ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {number(width)} BY {number(height)} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {row.SITE} ;",
+    ]
+    order = sorted(nets, key=lambda net: (net in SUPPLIES, net))
+    for net in order:
+        lines.append(f"  PIN {net}")
+        lines.append(f"    DIRECTION {directions[net]} ;")
+        lines.append(f"    USE {SUPPLIES.get(net, 'SIGNAL')} ;")
+        if net in SUPPLIES:
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        for metal, reg in nets[net].items():
+            lines.append(f"      LAYER {metal} ;")
+            for box in rectangles(reg):
+                lines.append("        RECT " + " ".join(number(v * dbu) for v in (box.left, box.bottom, box.right, box.top)) + " ;")
+        lines.append("    END")
+        lines.append(f"  END {net}")
+    blocked = obstructions(layout, cell)
+    if blocked:
+        lines.append("  OBS")
+        for metal, reg in blocked.items():
+            lines.append(f"    LAYER {metal} ;")
+            for box in rectangles(reg):
+                lines.append("      RECT " + " ".join(number(v * dbu) for v in (box.left, box.bottom, box.right, box.top)) + " ;")
+        lines.append("  END")
+    lines.append(f"END {name}")
+    return name, lines
+
+
+def header(source):
+    return [
+        f"# Written by plhv.lef (python -m plhv.lef) from {source}; regenerate, do not edit.",
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+    ]
+
+
+def cell_lef(gds, schematic):
+    _, lines = write_macro(gds, schematic)
+    return "\n".join(header(Path(gds).as_posix()) + lines + ["", "END LIBRARY", ""])
+
+
+def site_lef():
+    lines = header("plhv/layout/row.py") + [
+        f"SITE {row.SITE}",
+        "  CLASS CORE ;",
+        "  SYMMETRY Y ;",
+        f"  SIZE {number(row.SITE_WIDTH)} BY {number(row.HEIGHT)} ;",
+        f"END {row.SITE}",
+        "",
+        "END LIBRARY",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m plhv.lef")
+    parser.add_argument("gds", nargs="*", type=Path)
+    parser.add_argument("--out", type=Path, default=Path("build/lef"))
+    parser.add_argument("--cells", type=Path, default=Path("cells"), help="folder of the CDL netlists")
+    parser.add_argument("--site", action="store_true", help="also write the site definition")
+    args = parser.parse_args(argv)
+    args.out.mkdir(parents=True, exist_ok=True)
+    if args.site:
+        (args.out / f"{row.SITE}.lef").write_text(site_lef())
+    status = 0
+    for gds in args.gds:
+        try:
+            text = cell_lef(gds, args.cells / f"{gds.stem}.cdl")
+        except LefError as error:
+            print(f"lef: {error}", file=sys.stderr)
+            status = 1
+            continue
+        (args.out / f"{gds.stem}.lef").write_text(text)
+        print(f"{gds.stem}: {args.out / (gds.stem + '.lef')}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,6 @@
+// pl_tap: well and substrate tie, no logic
+`timescale 1ns / 1ps
+`celldefine
+module pl_tap ();
+endmodule
+`endcelldefine
