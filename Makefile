@@ -6,7 +6,6 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SIGNOFF := signoff
 export PDK := ihp-sg13g2
-export PYTHONDONTWRITEBYTECODE := 1
 
 # Python 3.12 for the layout environment; pyenv's shims hide versions that are not global.
 PYTHON312 ?= $(shell PYENV_VERSION=$$(pyenv versions --bare 2>/dev/null | grep '^3\.12' | tail -n 1) pyenv which python3.12 2>/dev/null || command -v python3.12)
@@ -14,20 +13,23 @@ PYTHON312 ?= $(shell PYENV_VERSION=$$(pyenv versions --bare 2>/dev/null | grep '
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/plhv_site.lef
 
-.PHONY: all env cells lef extract views test test-unit test-central test-whole pending clean
+.PHONY: all env cells lef extract views test test-unit test-build test-central test-whole pending clean
 .DELETE_ON_ERROR:
+COMMA := ,
 
 all: cells lef extract
 
 # Layout environment
 env: $(VENV)/.installed
 
+# Byte-compile at install time, because PYTHONDONTWRITEBYTECODE is set on these machines and
+# every run would otherwise compile gdsfactory and its dependencies afresh (about 40 s).
 $(VENV)/.installed: pyproject.toml
 	@test -n "$(PYTHON312)" || { echo "make: no Python 3.12 found (pyenv or PATH)"; exit 1; }
 	$(PYTHON312) -m venv $(VENV)
 	$(PY) -m pip install --quiet --disable-pip-version-check uv
-	$(PY) -m uv pip install --python $(PY) --quiet -r pyproject.toml
-	$(PY) -m uv pip install --python $(PY) --quiet --no-deps ihp-gdsfactory==2.0.1
+	$(PY) -m uv pip install --python $(PY) --quiet --compile-bytecode -r pyproject.toml
+	$(PY) -m uv pip install --python $(PY) --quiet --compile-bytecode --no-deps ihp-gdsfactory==2.0.1
 	touch $@
 
 # Layout: a cell that cannot be built is reported and the rest go on
@@ -51,20 +53,22 @@ extract: cells
 views: lef
 	cp $(LEF) lef/
 
-# Tests: unit tests, the central gate, then the whole run
-test: test-unit test-central test-whole pending
+# Tests: unit tests, the build, the central gate, then the whole run
+STAGE = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
+
+test: test-whole pending
 
 test-unit: env
-	@start=$$(date +%s); $(PY) -m pytest -q tests; status=$$?; \
-	echo "stage unit tests: $$(( $$(date +%s) - start )) s"; exit $$status
+	@$(call STAGE,$(PY) -m pytest -q tests,unit tests)
 
-test-central: all
-	@start=$$(date +%s); $(SIGNOFF) run signoff/plhv.toml -D scope=central --only drawn,models; status=$$?; \
-	echo "stage central gate: $$(( $$(date +%s) - start )) s"; exit $$status
+test-build: test-unit
+	@$(call STAGE,$(MAKE) --no-print-directory all,build)
+
+test-central: test-build
+	@$(call STAGE,$(SIGNOFF) run signoff/plhv.toml -D scope=central --only drawn$(COMMA)models,central gate)
 
 test-whole: test-central
-	@start=$$(date +%s); $(SIGNOFF) run signoff/plhv.toml; status=$$?; \
-	echo "stage whole plhv run: $$(( $$(date +%s) - start )) s"; exit $$status
+	@$(call STAGE,$(SIGNOFF) run signoff/plhv.toml,whole plhv run)
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -50,9 +50,13 @@ def texts(layout, cell, layer):
     if index is None:
         return []
     found = []
-    for shape in cell.shapes(index).each():
+    shapes = cell.begin_shapes_rec(index)
+    while not shapes.at_end():
+        shape = shapes.shape()
         if shape.is_text():
-            found.append((shape.text.string, shape.text.trans.disp))
+            text = shape.text.transformed(shapes.trans())
+            found.append((text.string, text.trans.disp))
+        shapes.next()
     return found
 
 
@@ -77,11 +81,10 @@ def outline(layout, cell, name):
     if box.left != 0 or box.bottom != 0:
         raise LefError(f"{name}: prBoundary must start at 0 0, not {box.left * dbu} {box.bottom * dbu}")
     width, height = box.width() * dbu, box.height() * dbu
-    try:
-        row.sites(width)
-    except ValueError as error:
-        raise LefError(f"{name}: {error}") from None
-    if abs(height - row.HEIGHT) > row.GRID / 2:
+    site = round(row.SITE_WIDTH / dbu)
+    if box.width() % site or box.width() == 0:
+        raise LefError(f"{name}: width {width:.3f} um is not a whole number of {row.SITE_WIDTH} um sites")
+    if box.height() != round(row.HEIGHT / dbu):
         raise LefError(f"{name}: height {height:.3f} um is not the row height {row.HEIGHT:.2f} um")
     return width, height
 

@@ -1,0 +1,46 @@
+"""The build goes on past a cell that cannot be built, and sign-off then fails on it."""
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).parents[1]
+
+
+def test_build_keeps_going_without_pl_inv_1(tmp_path):
+    # Copy of the tracked files
+    names = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    for name in filter(None, names.split("\0")):
+        target = tmp_path / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, target)
+    (tmp_path / "plhv" / "layout" / "pl_inv_1.py").unlink()
+
+    # The copy runs on this test's own venv, and the stamp keeps make from building a new one.
+    (tmp_path / ".venv").mkdir()
+    (tmp_path / ".venv" / ".installed").touch()
+
+    # Drop the flags of an enclosing make (make test-unit), because its jobs and
+    # command-line variables would otherwise reach this one.
+    env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    env["PDK"] = "ihp-sg13g2"
+
+    # Build
+    build = subprocess.run(["make", "cells", "lef", f"PY={sys.executable}"],
+                           cwd=tmp_path, env=env, capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    assert "pl_inv_1: NOT BUILT" in build.stdout
+    assert "not built: pl_inv_1" in build.stdout
+    assert (tmp_path / "build" / "gds" / "pl_tap.gds").is_file()
+    assert not (tmp_path / "build" / "gds" / "pl_inv_1.gds").exists()
+
+    # Sign-off DRC
+    signoff = subprocess.run(["signoff", "run", "signoff/plhv.toml", "--only", "drc"],
+                             cwd=tmp_path, env=env, capture_output=True, text=True)
+    assert signoff.stdout.strip().splitlines()[-1].startswith("SIGNOFF FAIL"), signoff.stdout
+    report = json.loads((tmp_path / "build" / "signoff" / "plhv" / "report.json").read_text())
+    items = {item["name"]: item["status"] for item in report["checks"]["drc"]["items"]}
+    assert items == {"pl_inv_1": "error", "pl_tap": "pass"}

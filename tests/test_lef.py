@@ -1,0 +1,133 @@
+"""Tests of the LEF writer on pl_inv_1, drawn afresh and edited with klayout."""
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from plhv import lef
+from plhv.layout import pl_inv_1
+
+SCHEMATIC = Path(__file__).parents[1] / "cells" / "pl_inv_1.cdl"
+
+
+@pytest.fixture(scope="module")
+def inverter(tmp_path_factory):
+    gds = tmp_path_factory.mktemp("drawn") / "pl_inv_1.gds"
+    pl_inv_1.draw().write_gds(gds)
+    return gds
+
+
+def edited(gds, target, change):
+    layout = db.Layout()
+    layout.read(str(gds))
+    change(layout, layout.top_cell())
+    layout.write(str(target))
+    return target
+
+
+def macro(text):
+    """SIZE and the pin rectangles by net, read back from a LEF macro."""
+    size, pins, net = None, {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["SIZE"]:
+            size = (float(words[1]), float(words[3]))
+        elif words[:1] == ["PIN"]:
+            net = words[1]
+            pins[net] = []
+        elif net and words == ["END", net]:
+            net = None
+        elif words[:1] == ["RECT"] and net:
+            pins[net].append(tuple(float(word) for word in words[1:5]))
+    return size, {name: sorted(rects) for name, rects in pins.items()}
+
+
+# Correct cell
+
+def test_inverter_size_and_pins(inverter):
+    size, pins = macro(lef.cell_lef(inverter, SCHEMATIC))
+
+    # 3 sites x 0.48 = 1.44 by 10 tracks x 0.42 = 4.2
+    assert size == (1.44, 4.2)
+    assert pins == {
+        # input pad as drawn around the poly contact
+        "A": [(0.09, 1.95, 0.86, 2.25)],
+        # drain strap from N_ZONE top 1.70 - Wn 0.60 = 1.10 to P_ZONE bottom 2.50 + Wp 1.20 = 3.70
+        "Y": [(1.04, 1.10, 1.31, 3.70)],
+        # rail of RAIL_WIDTH 0.30 centred on y=0, and strap 0.305 ± 0.08 from the rail up to the top contact 1.65 + endcap 0.05
+        "VSS": [(0, -0.15, 1.44, 0.15), (0.225, 0.15, 0.385, 1.70)],
+        # rail centred on y=4.2, and strap from the lowest contact 2.55 - endcap 0.05 up to it
+        "VDD": [(0, 4.05, 1.44, 4.35), (0.225, 2.50, 0.385, 4.05)],
+    }
+
+
+# Broken files
+
+def test_garbled_gds(tmp_path):
+    junk = tmp_path / "x.gds"
+    junk.write_bytes(bytes(range(256)) * 4)
+    with pytest.raises(lef.LefError, match="not a readable GDS file"):
+        lef.cell_lef(junk, SCHEMATIC)
+
+
+def test_truncated_gds(inverter, tmp_path):
+    data = inverter.read_bytes()
+    half = tmp_path / "pl_inv_1.gds"
+    half.write_bytes(data[: len(data) // 2])
+    with pytest.raises(lef.LefError, match="not a readable GDS file"):
+        lef.cell_lef(half, SCHEMATIC)
+
+
+def test_missing_gds_fails_the_cli(tmp_path, capsys):
+    missing = tmp_path / "pl_inv_1.gds"
+    status = lef.main([str(missing), "--out", str(tmp_path / "lef"), "--cells", str(SCHEMATIC.parent)])
+    assert status == 1
+    assert "no such GDS file" in capsys.readouterr().err
+    assert not (tmp_path / "lef" / "pl_inv_1.lef").exists()
+
+
+# Outline
+
+def boundary(width):
+    def change(layout, cell):
+        shapes = cell.shapes(layout.layer(189, 4))
+        shapes.clear()
+        shapes.insert(db.DBox(0, 0, width, 4.2))
+    return change
+
+
+@pytest.mark.parametrize("width", [1.50, 1.445, 1.442, 1.441])
+def test_width_off_the_site_grid(inverter, tmp_path, width):
+    gds = edited(inverter, tmp_path / "pl_inv_1.gds", boundary(width))
+    with pytest.raises(lef.LefError, match="not a whole number of 0.48 um sites"):
+        lef.cell_lef(gds, SCHEMATIC)
+
+
+# Pins and labels
+
+def test_pin_without_label(inverter, tmp_path):
+    def drop_label(layout, cell):
+        for shape in list(cell.shapes(layout.layer(8, 25)).each()):
+            if shape.is_text() and shape.text.string == "A":
+                shape.delete()
+
+    gds = edited(inverter, tmp_path / "pl_inv_1.gds", drop_label)
+    with pytest.raises(lef.LefError, match="pin shape at 0.475 2.100 has no label"):
+        lef.cell_lef(gds, SCHEMATIC)
+
+
+def test_pin_with_two_labels(inverter, tmp_path):
+    def second_label(layout, cell):
+        cell.shapes(layout.layer(8, 25)).insert(db.DText("Y", db.DTrans(0.2, 2.1)))
+
+    gds = edited(inverter, tmp_path / "pl_inv_1.gds", second_label)
+    with pytest.raises(lef.LefError, match=r"has labels \['A', 'Y'\]"):
+        lef.cell_lef(gds, SCHEMATIC)
+
+
+def test_schematic_pin_not_in_layout(inverter, tmp_path):
+    schematic = tmp_path / "pl_inv_1.cdl"
+    schematic.write_text(SCHEMATIC.read_text().replace("*.PININFO A:I", "*.PININFO A:I B:I"))
+    with pytest.raises(lef.LefError, match=r"schematic pins \['B'\] have no pin shape"):
+        lef.cell_lef(inverter, schematic)

@@ -1,0 +1,66 @@
+# plhv
+
+plhv is a thick-oxide standard-cell library for IHP SG13G2 that runs from
+the 3.3 V rail. Every transistor is an `sg13_hv_nmos` or `sg13_hv_pmos`. It
+serves an always-on supervisor that keeps running while the 1.2 V core is
+off, so its central cells are the dual-rail pass-transistor multiplexers and
+XORs of the register readback and parity paths, a flip-flop whose `Q` and
+`Q_N` drive dual-rail inputs, and a static CMOS multiplexer as the standby
+reference. Standby current counts as much as speed.
+
+The row template is in `doc/row-template.md`, and what is not built or not
+met yet is listed in `signoff/pending`.
+
+## Use
+
+On a fresh machine these two commands do all the set-up themselves:
+
+| command | what it does |
+|---|---|
+| `make` | installs the layout environment on first use, then builds every view of every cell that exists (GDS, LEF, extracted netlists) |
+| `make test` | unit tests, then the central gate and the whole sign-off run; CI calls it from `.ci/run` |
+
+`make views` copies the rebuilt LEF into `lef/` for committing. A cell whose
+layout cannot be built is reported and the build goes on, so that sign-off
+always runs and judges it.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on `signoff/pending` |
+| KLayout, Magic, Netgen, ngspice | run by `signoff` for DRC, LVS, extraction and simulation |
+| pyenv with Python 3.12 | the layout environment |
+| GNU Make | the build |
+
+The layout environment is a Python 3.12 virtual environment in `.venv`,
+installed with uv: gdsfactory ~=9.51.0, gplugins[sax] ~=2.1.0, pdk-schema and
+scikit-rf, then ihp-gdsfactory==2.0.1 with `--no-deps`. Every one of these
+is served by the package registry, so none is replaced. KLayout's Python
+module comes with them. ngspice and gdsfactory need `PDK=ihp-sg13g2`, which
+the Makefile sets.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `plhv/layout/` | gdsfactory sources, one module per cell, and `row.py` for the row template |
+| `plhv/lef.py` | the LEF writer |
+| `cells/` | hand-written CDL, one file per cell |
+| `lef/`, `verilog/` | committed views |
+| `signoff/` | `plhv.toml`, the scope lists, the locked limits and `pending` |
+| `doc/` | row template and design review |
+| `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
+
+## CI stage times
+
+Measured with `.ci/run` on a fresh clone, 8 cores.
+
+| stage | time |
+|---|---|
+| install (layout environment) | |
+| unit tests | |
+| build (GDS, LEF, extraction) | |
+| central gate | |
+| whole plhv run | |
+| all of `.ci/run` | |
