@@ -28,8 +28,8 @@ $(VENV)/.installed: pyproject.toml
 	@test -n "$(PYTHON312)" || { echo "make: no Python 3.12 found (pyenv or PATH)"; exit 1; }
 	$(PYTHON312) -m venv $(VENV)
 	$(PY) -m pip install --quiet --disable-pip-version-check uv
-	$(PY) -m uv pip install --python $(PY) --quiet --compile-bytecode -r pyproject.toml
-	$(PY) -m uv pip install --python $(PY) --quiet --compile-bytecode --no-deps ihp-gdsfactory==2.0.1
+	$(PY) -m uv pip install --python $(PY) --quiet --system-certs --compile-bytecode -r pyproject.toml
+	$(PY) -m uv pip install --python $(PY) --quiet --system-certs --compile-bytecode --no-deps ihp-gdsfactory==2.0.1
 	touch $@
 
 # Layout: a cell that cannot be built is reported and the rest go on
