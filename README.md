@@ -54,13 +54,14 @@ the Makefile sets.
 
 ## CI stage times
 
-Measured with `.ci/run` on a fresh clone, 8 cores.
+Measured with `.ci/run` on a fresh clone of commit 17740bf, with an empty HOME,
+on this machine's 8 cores (2026-12-19).
 
 | stage | time |
 |---|---|
-| install (layout environment) | |
-| unit tests | |
-| build (GDS, LEF, extraction) | |
-| central gate | |
-| whole plhv run | |
-| all of `.ci/run` | |
+| install (layout environment, uv cache empty) | 37 s |
+| unit tests | 44 s |
+| build (GDS, LEF, extraction) | 13 s |
+| central gate | 16 s |
+| whole plhv run | 13 s |
+| all of `.ci/run` | 2 min 3 s |
