@@ -1,6 +1,8 @@
 # plhv: build every view of every cell that exists, and run the tests
 
 CELLS := pl_inv_1 pl_tap
+CORNERS := typ_3p30V_25C slow_3p00V_125C fast_3p60V_m40C
+TYPICAL := lib/plhv_typ_3p30V_25C.lib
 
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -13,11 +15,11 @@ PYTHON312 ?= $(shell PYENV_VERSION=$$(pyenv versions --bare 2>/dev/null | grep '
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/plhv_site.lef
 
-.PHONY: all env cells lef extract views test test-unit test-build test-central test-whole pending clean
+.PHONY: all env cells lef extract lib verilog views test test-unit test-build test-central test-whole test-own pending clean
 .DELETE_ON_ERROR:
 COMMA := ,
 
-all: cells lef extract
+all: cells lef extract lib verilog
 
 # Layout environment
 env: $(VENV)/.installed
@@ -50,16 +52,27 @@ build/lef/%.lef: build/gds/%.gds cells/%.cdl plhv/lef.py | env
 extract: cells
 	-$(SIGNOFF) extract signoff/plhv.toml
 
-views: lef
+# Liberty at every corner, the whole library and the central cells alone
+lib: extract
+	$(PY) -m plhv.char $(CORNERS:%=--corner %)
+
+# Verilog models, with specify delays from the committed typical Liberty
+verilog: env
+	$(PY) -m plhv.verilog --lib $(TYPICAL) --out build/verilog $(CELLS)
+
+# Refresh the committed views from the build
+views: lef lib verilog
 	cp $(LEF) lef/
+	cp $(CORNERS:%=build/lib/plhv_%.lib) lib/
+	cp $(CELLS:%=build/verilog/%.v) verilog/
 
 # Tests: unit tests, the build, the central gate, then the whole run
 STAGE = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-test: test-whole pending
+test: test-own pending
 
 test-unit: env
-	@$(call STAGE,$(PY) -m pytest -q tests,unit tests)
+	@$(call STAGE,$(PY) -m pytest -q tests --ignore=tests/built,unit tests)
 
 test-build: test-unit
 	@$(call STAGE,$(MAKE) --no-print-directory all,build)
@@ -69,6 +82,10 @@ test-central: test-build
 
 test-whole: test-central
 	@$(call STAGE,$(SIGNOFF) run signoff/plhv.toml,whole plhv run)
+
+# Own tests on the built views, which signoff does not make
+test-own: test-whole
+	@$(call STAGE,$(PY) -m plhv.leakcheck lib/plhv_*.lib && $(PY) -m pytest -q tests/built,own tests)
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -28,8 +28,9 @@ Findings of the first review
        Spec rows, faults and pending are judged only in the whole run.
        ``pl_mux4_1`` is drawn with the central cells.
      - The central gate and the whole run are stages of ``make test`` in CI.
-       ``pl_mux4_1`` is not drawn yet (``plan:cell:pl_mux4_1``), and the
-       build-only central Liberty comes with the characteriser.
+       The central gate reads ``build/lib/central/plhv_CORNER.lib``, which
+       the characteriser writes beside the whole library. ``pl_mux4_1`` is
+       not drawn yet (``plan:cell:pl_mux4_1``).
    * - 2
      - A bench cannot probe an unlabelled inner net under a layout fault, and a
        fault copy keeps a stale GDS.
@@ -59,8 +60,9 @@ Findings of the first review
      - Counted stages, the register bank routed beside the characteriser, the
        two whole runs side by side, and a central gate of drawn and models
        checks only.
-     - README records the time of each stage. The budget can only be judged
-       once characterisation and the flows exist.
+     - README records the time of each stage, and the characteriser prints
+       its transient count. The budget can only be judged once the flows
+       exist.
    * - 6
      - The flow's placement leaves gaps, and with no filler each gap breaks
        TGO.e or NW.b.
@@ -76,16 +78,20 @@ Findings of the first review
    * - 8
      - Specify delays from a rebuilt Liberty, and points grouped by core count,
        change from machine to machine.
-     - medium
      - Specify delays come from the committed typical Liberty, and points are
        grouped per cell and corner.
-     - Not built yet: comes with the characteriser. The LEF, the only view
-       generated so far, is compared by ``rebuilt``.
+     - ``make verilog`` reads only ``lib/plhv_typ_3p30V_25C.lib`` and
+       ``cells/NAME.v``, and ``rebuilt`` compares ``verilog/*.v`` and
+       ``lib/*.lib`` with a fresh build in every whole run.
+       ``tests/built/test_second_opinion.py`` compares one specify delay with
+       the table entry it names.
    * - 9
      - A full side-state sweep is about 64,000 transients.
-     - medium
      - Slowest side state found at two grid points, then one sweep.
-     - Not built yet: comes with the characteriser.
+     - ``plhv/char/characterise.py`` searches at two points and prints the
+       transient count. ``tests/test_char.py`` tests the choice with unequal
+       delays in both orders and runs the search on a static XOR in
+       ``tests/cases/``.
    * - 10
      - Logic faults re-run logic for every cell.
      - medium
@@ -123,10 +129,13 @@ Cases of the second review
        hold while STA and the arcs check pass.
      - high
      - At ``fast_3p60V_m40C`` the characteriser also finds each arc's fastest
-       side state and writes both states as separate ``when`` arcs, so that STA
-       takes the minimum for hold and the maximum for setup.
-     - Not built yet: comes with the characteriser, with a test that an arc
-       whose side states differ carries both entries.
+       side state, and an arc whose side states differ is written once per
+       slowest or fastest state under its own ``when``, so that STA takes the
+       least delay for hold and the greatest for setup.
+     - ``tests/test_char.py`` characterises a static XOR netlist from
+       ``tests/cases/`` at the fast corner and checks that both conditional
+       arcs are written. ``pl_inv_1`` has no side inputs, so no library cell
+       uses the path yet.
    * - 2
      - Data flops written behaviourally are mapped with ``Q`` alone, and
        Yosys makes ``~q`` with an inverter, so no data flop drives a dual-rail

@@ -1,10 +1,14 @@
-// pl_inv_1: inverter
+// pl_inv_1: written by plhv.verilog (python -m plhv.verilog) from cells/pl_inv_1.v and lib/plhv_typ_3p30V_25C.lib; regenerate, do not edit.
+// Specify delays are cell_rise and cell_fall at input slew index 2 and load index 2 of each arc's tables.
 `timescale 1ns / 1ps
 `celldefine
-module pl_inv_1 (
-    input  A,
-    output Y
-);
+module pl_inv_1 (A, Y);
+  input A;
+  output Y;
+  // pl_inv_1 functional body
   not (Y, A);
+  specify
+    (A => Y) = (0.0816, 0.0697);
+  endspecify
 endmodule
 `endcelldefine

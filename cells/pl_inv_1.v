@@ -1,0 +1,2 @@
+// pl_inv_1 functional body
+not (Y, A);

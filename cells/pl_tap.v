@@ -1,0 +1,1 @@
+// pl_tap has no logic

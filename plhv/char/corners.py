@@ -1,0 +1,34 @@
+"""Corners from the specification's limits file, with the kit's model sections."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+LIMITS = Path("signoff/plhv.limits.toml")
+SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+PROCESS_INDEX = {"tt": 1.0, "ss": 1.0, "ff": 1.0, "sf": 1.0, "fs": 1.0}
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def section(self):
+        return SECTIONS[self.process]
+
+
+def corners(path=LIMITS):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no limits file")
+    data = tomllib.loads(path.read_text())
+    found = {}
+    for entry in data.get("corner", []):
+        found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+    if not found:
+        raise ValueError(f"{path}: no [[corner]]")
+    return found

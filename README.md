@@ -17,12 +17,13 @@ On a fresh machine these two commands do all the set-up themselves:
 
 | command | what it does |
 |---|---|
-| `make` | installs the layout environment on first use, then builds every view of every cell that exists (GDS, LEF, extracted netlists) |
-| `make test` | unit tests, then the central gate and the whole sign-off run; CI calls it from `.ci/run` |
+| `make` | installs the layout environment on first use, then builds every view of every cell that exists (GDS, LEF, extracted netlists, Liberty at three corners, Verilog) |
+| `make test` | unit tests, the build, the central gate, the whole sign-off run and our own tests on the built views; CI calls it from `.ci/run` |
 
-`make views` copies the rebuilt LEF into `lef/` for committing. A cell whose
-layout cannot be built is reported and the build goes on, so that sign-off
-always runs and judges it.
+`make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/`
+and `verilog/` for committing. A cell whose layout cannot be built is
+reported and the build goes on, so that sign-off always runs and judges it.
+The characteriser is described in `doc/characterisation.md`.
 
 ## Tools
 
@@ -30,6 +31,8 @@ always runs and judges it.
 |---|---|
 | `signoff` | the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on `signoff/pending` |
 | KLayout, Magic, Netgen, ngspice | run by `signoff` for DRC, LVS, extraction and simulation |
+| ngspice | also our characteriser and the leakage re-simulation |
+| Icarus Verilog | the test of the dual-rail Verilog models |
 | pyenv with Python 3.12 | the layout environment |
 | GNU Make | the build |
 
@@ -46,11 +49,14 @@ the Makefile sets.
 |---|---|
 | `plhv/layout/` | gdsfactory sources, one module per cell, and `row.py` for the row template |
 | `plhv/lef.py` | the LEF writer |
-| `cells/` | hand-written CDL, one file per cell |
-| `lef/`, `verilog/` | committed views |
+| `plhv/char/` | the characteriser and Liberty writer |
+| `plhv/verilog.py` | Verilog models with specify delays from the typical Liberty |
+| `plhv/leakcheck.py` | re-simulation of every Liberty leakage entry |
+| `cells/` | hand-written CDL and functional Verilog bodies, one pair per cell |
+| `lef/`, `lib/`, `verilog/` | committed views |
 | `signoff/` | `plhv.toml`, the scope lists, the locked limits and `pending` |
-| `doc/` | row template and design review |
-| `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
+| `doc/` | row template, characterisation and design review |
+| `tests/` | pytest, with `cases/`, `fixtures/` and `faults/`; `tests/built/` runs after the build |
 
 ## CI stage times
 

@@ -1,0 +1,161 @@
+# Characterisation
+
+The Liberty files in `lib/` are written by our characteriser, `plhv/char/`,
+from ngspice runs on the flat netlists that `signoff extract` writes into
+`build/extracted/`. These are the same netlists that sign-off simulates
+again, so any difference between a table and sign-off's own run is the
+characteriser's and not the extraction's. `make lib` runs
+
+    python -m plhv.char --corner typ_3p30V_25C --corner slow_3p00V_125C --corner fast_3p60V_m40C
+
+and writes `build/lib/plhv_CORNER.lib` for the whole library and
+`build/lib/central/plhv_CORNER.lib` for the central cells alone, which the
+central gate reads. `make views` copies the whole-library files into `lib/`,
+and sign-off's `rebuilt` check compares the committed files with a fresh build.
+
+## Corners
+
+| corner | cornerMOShv section | VDD | temperature |
+|---|---|---|---|
+| `typ_3p30V_25C` | mos_tt | 3.3 V | 25 C |
+| `slow_3p00V_125C` | mos_ss | 3.0 V | 125 C |
+| `fast_3p60V_m40C` | mos_ff | 3.6 V | -40 C |
+
+The characteriser reads the corners from the specification's limits file, so
+a corner can only be named once.
+
+## Measurement
+
+Every input is driven by a straight ramp, and the index slew is its 20 to
+80% time, so the full ramp lasts slew / 0.6. Delays are taken at 50% of VDD
+on input and output, and output slews between 20% and 80%. The Liberty header
+states these thresholds with `slew_derate_from_library : 1`. Each output is
+loaded by a plain capacitor of the index load.
+
+One transient per grid point raises the input and lowers it again with the
+side inputs held, so it gives both output edges of the arc. The settling time
+after each edge grows with the ramp and the load, and the longest run at
+the slow corner is under 30 ns.
+
+| figure | how it is measured |
+|---|---|
+| `cell_rise`, `cell_fall` | input 50% to output 50% |
+| `rise_transition`, `fall_transition` | output 20% to 80% |
+| `rise_power`, `fall_power` | charge drawn from VDD over the edge's window times VDD, less the load's C VDD^2 on a rising output and less the leakage over the window |
+| pin capacitance | charge delivered by the input's source over each edge, divided by VDD, at slew 0.12 ns and the smallest load |
+| `leakage_power` | operating point in each legal input state, as the power drawn from every source (VDD and the input drivers) |
+| `cell_leakage_power` | the mean of the states |
+| area | the prBoundary of the cell's GDS |
+
+## Index grid
+
+| index | points |
+|---|---|
+| input slew (ns) | 0.02, 0.05, 0.12, 0.3, 0.7, 1.5, 3.0 |
+| output load (pF) | 0.0005, 0.002, 0.005, 0.012, 0.03, 0.07, 0.16 |
+
+The arcs check of sign-off compares the tables at grid points, so the grid
+has to span what the register bank will present. At the low end, the
+fastest edge we expect is a lightly loaded `pl_inv_1` at the fast corner
+(11 ps), and the smallest load is a single input of `pl_inv_1` (3.4 fF) with
+little wire, so 0.02 ns and 0.5 fF sit at or below both. At the high end,
+the bank's ports are loaded with 20 fF, and a select buffer fans out to up to
+16 dual-rail select pins plus their wiring, about 100 fF, so the load range
+stops at 160 fF. `pl_inv_1` driving 160 fF at the slow corner gives a 2.3 ns
+edge, which the 3 ns slew point covers, and 3 ns is also `max_transition`
+on every input. Points are spaced by a factor of 2 to 2.5, which keeps the
+tables close to linear between points.
+
+## Side states
+
+An arc whose output depends on other inputs is measured in its slowest side
+state, as sign-off requires of a delay without a `when`. We find that state
+by running every side state at two grid points (slew 0.05 ns with load 2 fF,
+and slew 1.5 ns with load 70 fF), dividing each delay by the largest at its
+point and taking the state with the largest sum. The whole grid is then swept
+in that state only, once per output edge if the two edges have different
+slowest states. This keeps the run count at about a quarter of a full
+sweep over all side states.
+
+The fast corner serves the block's hold timing, which needs the shortest
+delay. At that corner an arc whose side states differ is therefore written
+once for each state that is slowest or fastest on either edge, each as its
+own `timing` group with `when` and `sdf_cond`. STA then takes the least of
+them for hold and the greatest for setup, and each conditional arc still
+holds the slowest delay its own `when` allows. `pl_inv_1` has no side inputs,
+so its arcs are plain. The conditional path is exercised by a static XOR
+netlist in `tests/cases/`.
+
+## Runs
+
+All points of one cell at one corner share one ngspice process, so the
+models load once. The side-state search is a second process for cells that
+need it. Work is split per cell and corner and never by the number of cores,
+so the results are the same on any machine, and each process has its own
+folder under `build/char/CORNER/CELL/` and runs with one thread. The
+characteriser prints the number of transients it ran.
+
+| run | transients | time |
+|---|---|---|
+| `make lib`, three corners, `pl_inv_1` and `pl_tap`, 8 cores | 147 (49 per corner) | 17 s |
+
+The count grows by 49 for each arc and edge state, plus four transients per
+side state for arcs that need the search.
+
+## Physical-only cells
+
+`pl_tap` has a Liberty entry with its area, its supply pins, `dont_use` and
+`dont_touch`, and a leakage of zero, because its extracted netlist holds no
+device. We keep it in Liberty because STA and power analysis of a placed
+block read every instance's cell, and an instance with no Liberty cell makes
+OpenSTA warn.
+
+## Leakage re-simulation
+
+`python -m plhv.leakcheck lib/plhv_*.lib` sets every `leakage_power` state
+of every cell as an operating point on the extracted netlist, in decks of its
+own, and fails if any entry differs from it by more than 5%, or if a legal
+state has no entry. `cell_leakage_power` must equal the mean of the simulated
+states within the same 5%. A Liberty value of exactly zero, as for `pl_tap`,
+matches only a simulated magnitude below 0.001 pW. The check runs in the last
+stage of `make test`. On the committed files every entry agrees within 0.01%.
+
+## Verilog models
+
+`python -m plhv.verilog` writes `verilog/NAME.v` from the hand-written
+functional body in `cells/NAME.v` and the committed typical Liberty. Each
+arc becomes one `specify` path whose rise and fall delays are `cell_rise`
+and `cell_fall` at slew index 2 (0.12 ns) and load index 2 (5 fF). The
+Verilog therefore depends only on committed files and is the same on every
+machine. A cell with dual-rail input pairs drives X on every output while a
+pair is not complementary.
+
+## Second opinions
+
+Sign-off simulates delays, slews and leakage again, but it bounds pin
+capacitance and energy only within a factor of 1.35 and does not read the
+Verilog delays against the tables. Each of those figures is therefore
+compared once with a hand calculation or a separate simulation, tightly
+enough to catch a factor of 2 or a swapped edge. The tests are in
+`tests/built/test_second_opinion.py`, and the figures below come from
+`PDK=ihp-sg13g2 .venv/bin/python -m pytest -q -s tests/built/test_second_opinion.py`
+on the committed typical Liberty of this change.
+
+| figure | Liberty or Verilog | second opinion | difference | band |
+|---|---|---|---|---|
+| `pl_inv_1` pin `A` capacitance | 3.3975 fF | 3.6422 fF from gate area and the kit's oxide thickness | -6.7% | 0.75 to 1.5 times |
+| `rise_power` at 0.12 ns, 5 fF | 0.031041 pJ | 0.031054 pJ from a separate ngspice deck | -0.04% | 10% |
+| `fall_power` at 0.12 ns, 5 fF | -0.0041631 pJ | -0.0041777 pJ from the same deck | -0.35% | 10% |
+| specify `(A => Y)` | (0.0816, 0.0697) ns | `cell_rise` 0.08157, `cell_fall` 0.069719 at slew index 2, load index 2 | equal at four decimals | exact |
+
+The hand capacitance is the gate area of both devices (0.27 and 0.48 um^2)
+times an oxide capacitance from the kit's `toxo` for each device type (7.43 nm
+for the nMOS, 6.95 nm for the pMOS). Overlap capacitance is left out because
+PSP makes it bias dependent, which is why the band is wide on the high side.
+`fall_power` is negative because the rising input pushes charge back into VDD
+through the pMOS gate capacitance and the wiring capacitance from `A` to VDD.
+
+The X behaviour of a dual-rail model is tested in Icarus on a case cell in
+`tests/cases/` with two pairs. Every complementary state gives `Y` = A ^ B and
+`Y_N` its complement, and `A` = `A_N` or `B` = `B_N` gives X on both outputs.
+With `-gspecify` the output follows the input after the specified delay.
