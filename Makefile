@@ -1,6 +1,6 @@
 # plhv: build every view of every cell that exists, and run the tests
 
-CELLS := pl_inv_1 pl_tap
+CELLS := pl_inv_1 pl_tap pl_xor2_cpl_1 pl_mux4_1
 CORNERS := typ_3p30V_25C slow_3p00V_125C fast_3p60V_m40C
 TYPICAL := lib/plhv_typ_3p30V_25C.lib
 
@@ -38,7 +38,7 @@ $(VENV)/.installed: pyproject.toml
 cells: env
 	$(PY) -m plhv.layout --keep-going --out build/gds $(CELLS)
 
-build/gds/%.gds: plhv/layout/%.py plhv/layout/row.py plhv/layout/draw.py | env
+build/gds/%.gds: plhv/layout/%.py plhv/layout/row.py plhv/layout/draw.py plhv/layout/grid.py | env
 	$(PY) -m plhv.layout --out build/gds $*
 
 # LEF from the GDS; committed copies in lef/ are refreshed by 'make views'
@@ -60,10 +60,11 @@ lib: extract
 verilog: env
 	$(PY) -m plhv.verilog --lib $(TYPICAL) --out build/verilog $(CELLS)
 
-# Refresh the committed views from the build
-views: lef lib verilog
+# Refresh the committed views from what was last built; the Verilog follows the new typical Liberty
+views:
 	cp $(LEF) lef/
 	cp $(CORNERS:%=build/lib/plhv_%.lib) lib/
+	$(PY) -m plhv.verilog --lib $(TYPICAL) --out build/verilog $(CELLS)
 	cp $(CELLS:%=build/verilog/%.v) verilog/
 
 # Tests: unit tests, the build, the central gate, then the whole run

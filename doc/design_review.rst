@@ -30,7 +30,9 @@ Findings of the first review
      - The central gate and the whole run are stages of ``make test`` in CI.
        The central gate reads ``build/lib/central/plhv_CORNER.lib``, which
        the characteriser writes beside the whole library. ``pl_mux4_1`` is
-       not drawn yet (``plan:cell:pl_mux4_1``).
+       drawn with the central cells, ahead of the other step 3 cells,
+       because every standby row divides by its current, and it is in the
+       central scope.
    * - 2
      - A bench cannot probe an unlabelled inner net under a layout fault, and a
        fault copy keeps a stale GDS.
@@ -38,7 +40,12 @@ Findings of the first review
      - Restored nodes carry Metal1 text (8/25) with no pin shape
        (``Cell.label`` in ``plhv/layout/draw.py``), and each fault's build
        remakes its GDS.
-     - Not built yet: the first labelled node comes with ``pl_xor2_cpl_1``.
+     - ``pl_xor2_cpl_1`` labels ``X`` and ``X_N``. ``signoff run
+       signoff/plhv.toml --only lvs,lef`` still finds 8 ports and 8 LEF pins
+       (``A``, ``A_N``, ``B``, ``B_N``, ``Y``, ``Y_N``, ``VDD``, ``VSS``),
+       and ``benches/swing.sp`` probes ``x00.x_n`` and the other restored
+       nodes on the extracted netlist. The fault builds come with
+       ``pl_mux4_cpl_1``.
    * - 3
      - Spare cells are removed by ``eliminate_dead_logic`` before placement.
      - high
@@ -95,7 +102,7 @@ Findings of the first review
    * - 10
      - Logic faults re-run logic for every cell.
      - medium
-     - ``fails`` names the mux's own items and ``build`` remakes only its GDS.
+     - ``fails`` names the mux's own logic items and ``build`` remakes only its GDS.
        ``build/gds/NAME.gds`` is a target of its own in the Makefile.
      - Not built yet: comes with ``pl_mux4_cpl_1``.
    * - 11

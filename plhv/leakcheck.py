@@ -392,8 +392,10 @@ def simulate(plan, corner, netlist, folder, models, init):
     env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     log = folder / "ngspice.out"
     try:
-        with open(log, "w") as out:
-            status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT).returncode
+        # ngspice's notes (gmin stepping and the like) go to stderr and would otherwise
+        # land in the middle of a result line
+        with open(log, "w") as out, open(folder / "ngspice.err", "w") as err:
+            status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=out, stderr=err).returncode
     except FileNotFoundError:
         raise LeakError("ngspice is not on PATH") from None
     if status != 0:

@@ -9,7 +9,7 @@ import klayout.db as db
 
 from plhv.layout import row
 
-METALS = [("Metal1", (8, 0), (8, 2))]
+METALS = [("Metal1", (8, 0), (8, 2)), ("Metal2", (10, 0), (10, 2))]
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 

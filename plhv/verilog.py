@@ -75,9 +75,7 @@ def model(cell, body, liberty_name, body_name=None):
                 raise VerilogError(f"{name}: a timing arc of {output} has no related_pin")
             rise = point(timing.one("cell_rise"), SLEW_INDEX, LOAD_INDEX)
             fall = point(timing.one("cell_fall"), SLEW_INDEX, LOAD_INDEX)
-            sources = [related] + [false for true, false in rails if true == related]
-            for source in sources:
-                paths.append(f"    ({source} => {output}) = ({number(rise)}, {number(fall)});")
+            paths.append(f"    ({related} => {output}) = ({number(rise)}, {number(fall)});")
     if paths:
         lines += ["  specify"] + paths + ["  endspecify"]
     lines += ["endmodule", "`endcelldefine", ""]

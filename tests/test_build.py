@@ -43,4 +43,5 @@ def test_build_keeps_going_without_pl_inv_1(tmp_path):
     assert signoff.stdout.strip().splitlines()[-1].startswith("SIGNOFF FAIL"), signoff.stdout
     report = json.loads((tmp_path / "build" / "signoff" / "plhv" / "report.json").read_text())
     items = {item["name"]: item["status"] for item in report["checks"]["drc"]["items"]}
-    assert items == {"pl_inv_1": "error", "pl_tap": "pass"}
+    assert items.pop("pl_inv_1") == "error"
+    assert items and set(items.values()) == {"pass"}, items

@@ -9,7 +9,7 @@ from plhv import verilog
 from plhv.char import characterise as char
 from plhv.char import liberty
 from plhv.char.cells import CELLS, CellSpec
-from plhv.char.characterise import characterise, fastest, slowest
+from plhv.char.characterise import candidates, characterise, fastest, slowest
 from plhv.char.corners import corners
 from plhv.char.libparse import parse as parse_liberty
 from plhv.char.logic import Function, FunctionError
@@ -64,7 +64,7 @@ def test_parse_missing_result():
 
 @pytest.mark.parametrize("line", [
     "PLHV g0r0c0 Y.slew_rise -4.5e-12 s",
-    "PLHV g0r0c0 Y.slew_rise",
+    "PLHV g0r0c0",
     "PLHVg0r0c0 Y.slew_rise -4.5e-12",
 ])
 def test_parse_garbled_line(line):
@@ -82,8 +82,15 @@ def test_parse_unexpanded_variable():
 def test_parse_failed_measurement_as_ngspice_45_prints_it():
     # ngspice 45 expands a missing variable to nothing, so the line ends after the name.
     text = GOOD.replace("-4.5e-12", "")
-    with pytest.raises(CharError, match=r"garbled result line 'PLHV g0r0c0 Y\.slew_rise '"):
+    with pytest.raises(CharError, match=r"g0r0c0 Y\.slew_rise has no value; a measurement failed"):
         parse(text, EXPECTED)
+
+
+@pytest.mark.parametrize("value", ["", "nan", "$&g0r0c0_y0s"])
+def test_parse_lists_failed_measurements_when_not_strict(value):
+    values, missing = parse(GOOD.replace("-4.5e-12", value), EXPECTED, strict=False)
+    assert values == {("g0r0c0", "Y.delay_rise"): 2.2154e-11}
+    assert missing == [("g0r0c0", "Y.slew_rise")]
 
 
 @pytest.mark.parametrize("text", ["", "\n\n", "Circuit: * plhv characterisation\n"])
@@ -344,7 +351,8 @@ def xor_fast(tmp_path_factory):
         both = characterise(XOR, FAST, netlist, folder / "extremes", extremes=True)
         slow = characterise(XOR, FAST, netlist, folder / "slowest", extremes=False)
         text = liberty.library("plhv_test", FAST, "pytest", [(XOR, both, 4.0)])
-    return both, slow, text
+    retried = sum(deck.read_text().count("\ntran ") for deck in (folder / "extremes").glob("grid/*.retry*/deck.sp"))
+    return both, slow, text, retried
 
 
 def arcs_from(result, pin):
@@ -365,20 +373,22 @@ def slower_side(by_side, direction):
 
 
 def test_fast_corner_writes_conditional_arcs(xor_fast):
-    both, _, _ = xor_fast
+    both, _, _, retried = xor_fast
     arcs = arcs_from(both, "A")
     assert sorted(arc.when["B"] for arc in arcs) == [0, 1]
     for arc in arcs:
-        assert arc.sense == "non_unate"
-        assert arc.states == {"rise": arc.when, "fall": arc.when}
+        # In one side state the XOR is unate: Y follows A while B is low
+        assert arc.sense == ("positive_unate" if arc.when["B"] == 0 else "negative_unate")
+        assert arc.states == {"rise": [arc.when], "fall": [arc.when]}
         assert set(arc.tables) == {"cell_rise", "rise_transition", "rise_power", "cell_fall", "fall_transition", "fall_power"}
 
-    # Search: 2 arcs x 2 side states x 2 points. Grid: 4 side states x 9 points.
-    assert both.transients == 8 + 36
+    # Search: 2 arcs x 2 side states x 2 points. Grid: 4 side states x 9 points, and
+    # the transients that ran again with a smaller step
+    assert both.transients == 8 + 36 + retried
 
 
 def test_conditional_arcs_differ(xor_fast):
-    both, _, _ = xor_fast
+    both, _, _, _ = xor_fast
     by_side = {arc.when["B"]: arc for arc in arcs_from(both, "A")}
     for direction in ("rise", "fall"):
         low, high = at_search_points(by_side[0], direction)[0], at_search_points(by_side[1], direction)[0]
@@ -386,16 +396,19 @@ def test_conditional_arcs_differ(xor_fast):
 
 
 def test_without_extremes_one_arc_on_slowest_states(xor_fast):
-    both, slow, _ = xor_fast
+    both, slow, _, _ = xor_fast
     by_side = {arc.when["B"]: arc for arc in arcs_from(both, "A")}
     (arc,) = arcs_from(slow, "A")
     assert arc.when is None
     for direction in ("rise", "fall"):
         side = slower_side(by_side, direction)
-        assert arc.states[direction] == {"B": side}
+        assert {"B": side} in arc.states[direction]
+
+        # Every point is the slower of the swept states there
         table = [value for row in arc.tables[f"cell_{direction}"] for value in row]
-        same = [value for row in by_side[side].tables[f"cell_{direction}"] for value in row]
-        assert table == pytest.approx(same, rel=1e-3)
+        swept = [by_side[state["B"]].tables[f"cell_{direction}"] for state in arc.states[direction]]
+        worst = [max(values) for values in zip(*([value for row in rows for value in row] for rows in swept))]
+        assert table == pytest.approx(worst, rel=1e-3)
 
         # Only the conditional arcs carry the faster path that hold timing needs
         faster = at_search_points(by_side[1 - side], direction)
@@ -403,7 +416,7 @@ def test_without_extremes_one_arc_on_slowest_states(xor_fast):
 
 
 def test_liberty_carries_when_and_sdf_cond(xor_fast):
-    _, _, text = xor_fast
+    _, _, text, _ = xor_fast
     assert text.count('when : "!B" ;') == 2
     assert text.count('when : "B" ;') == 2
     assert text.count('sdf_cond : "B == 1\'b0" ;') == 1
@@ -433,3 +446,81 @@ def test_dual_rails_get_matching_capacitance(dual_capacitance):
     for pin, partner in (("A", "A_N"), ("B", "B_N")):
         for true, complement in zip(dual_capacitance[pin], dual_capacitance[partner]):
             assert complement == pytest.approx(true, rel=0.25), (pin, dual_capacitance)
+
+
+# Retries of failed transients
+
+class FakeRuns:
+    """Stands in for ngspice: the listed keys fail on the first tries, every other key gives 1.0."""
+
+    def __init__(self, failing):
+        self.failing = dict(failing)
+        self.decks = []
+
+    def __call__(self, deck, folder, strict=True):
+        self.decks.append((folder.name, sorted(deck.points), deck.control[:]))
+        values, missing = {}, []
+        for key, name in deck.expected:
+            if self.failing.get(key, 0) > 0:
+                missing.append((key, name))
+            else:
+                values[(key, name)] = 1.0
+        for key in {key for key, _ in missing}:
+            self.failing[key] -= 1
+        return values, missing
+
+
+def retry_batch(tmp_path, monkeypatch, failing):
+    import plhv.char.sim as sim
+    netlist = tmp_path / "inv.spice"
+    netlist.write_text(".subckt inv A Y VDD VSS\n.ends\n")
+    fake = FakeRuns(failing)
+    monkeypatch.setattr(sim, "run", fake)
+    batch = sim.Batch(CellSpec("inv", inputs=["A"], outputs={"Y": "!A"}), FAST, netlist)
+    for key in ("p0", "p1"):
+        batch.deck("g0").transient(key, "A", {}, 0.12e-9, 5e-15, {"Y": 0})
+    return batch, fake
+
+
+def test_failed_transient_runs_again_alone_with_a_smaller_step(tmp_path, monkeypatch):
+    batch, fake = retry_batch(tmp_path, monkeypatch, {"p1": 1})
+    values = batch.run(tmp_path / "grid")
+    assert [name for name, _, _ in fake.decks] == ["g0", "g0.retry1"]
+    assert fake.decks[1][1] == ["p1"]
+    first = [line for line in fake.decks[0][2] if line.startswith("tran")][1]
+    again = [line for line in fake.decks[1][2] if line.startswith("tran")][0]
+    assert float(again.split()[-1]) == pytest.approx(float(first.split()[-1]) * 0.77, rel=1e-3)
+    assert ("p1", "Y.delay_fall") in values and batch.transients == 3
+
+
+def test_transient_that_keeps_failing_stops_the_cell(tmp_path, monkeypatch):
+    batch, fake = retry_batch(tmp_path, monkeypatch, {"p0": 5})
+    with pytest.raises(CharError, match="results missing, first: p0"):
+        batch.run(tmp_path / "grid")
+    assert [name for name, _, _ in fake.decks] == ["g0", "g0.retry1", "g0.retry2"]
+
+
+# States swept for the worst case
+
+@pytest.mark.parametrize("delays, expected", [
+    ([[1.0, 5.0], [2.0, 4.0]], [0, 1]),   # each is slowest at one point
+    ([[2.0, 4.0], [1.0, 5.0]], [0, 1]),
+    ([[1.0, 1.0], [2.0, 2.0]], [1]),       # one is slowest everywhere
+    ([[2.0, 2.0], [1.0, 1.0]], [0]),
+    ([[2.0, 2.0], [2.0, 1.0]], [0, 1]),    # a tie at the first point
+])
+def test_candidates(delays, expected):
+    assert candidates(delays) == expected
+
+
+@pytest.mark.parametrize("delays, expected", [
+    ([[2.0, 2.0], [1.97, 1.0]], [0, 1]),   # within 2% of the slowest at the first point
+    ([[2.0, 2.0], [1.95, 1.0]], [0]),      # just past it
+])
+def test_candidates_near_the_slowest(delays, expected):
+    assert candidates(delays, near=0.02) == expected
+
+
+def test_candidates_refuse_bad_delays():
+    with pytest.raises(CharError):
+        candidates([[1.0, -1.0], [1.0, 1.0]])

@@ -5,7 +5,7 @@ import os
 import sys
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from plhv.lef import LefError, outline, read_layout
@@ -14,6 +14,7 @@ from .cells import CELLS
 from .characterise import characterise
 from .corners import corners
 from .liberty import library
+from . import sim
 from .sim import CharError
 
 
@@ -60,7 +61,8 @@ def main(argv=None):
 
     started = time.monotonic()
     work = [(name, known[corner]) for corner in args.corner for name in names]
-    with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+    sim.limit(args.jobs)
+    with ThreadPoolExecutor(max_workers=len(work)) as pool:
         futures = {item: pool.submit(job, item[0], item[1], args.runs) for item in work}
         results = {}
         failed = []

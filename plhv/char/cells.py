@@ -19,6 +19,10 @@ class CellSpec:
         other = pin[:-2] if pin.endswith("_N") else pin + "_N"
         return other if other in self.inputs else None
 
+    @property
+    def dual_rail(self):
+        return any(self.partner(pin) for pin in self.inputs)
+
     def drivers(self):
         """Inputs that are driven on their own; a pair is driven through its true rail."""
         return [pin for pin in self.inputs if not (pin.endswith("_N") and self.partner(pin))]
@@ -73,4 +77,15 @@ class CellSpec:
 CELLS = {
     "pl_inv_1": CellSpec("pl_inv_1", inputs=["A"], outputs={"Y": "!A"}),
     "pl_tap": CellSpec("pl_tap", physical=True),
+    "pl_mux4_1": CellSpec(
+        "pl_mux4_1",
+        inputs=["D0", "D1", "D2", "D3", "S0", "S1"],
+        outputs={"Y": "(!S1 & !S0 & D0) | (!S1 & S0 & D1) | (S1 & !S0 & D2) | (S1 & S0 & D3)"},
+    ),
+    "pl_xor2_cpl_1": CellSpec(
+        "pl_xor2_cpl_1",
+        inputs=["A", "A_N", "B", "B_N"],
+        outputs={"Y": "A ^ B", "Y_N": "!(A ^ B)"},
+        legal="(A ^ A_N) & (B ^ B_N)",
+    ),
 }

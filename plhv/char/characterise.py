@@ -6,15 +6,25 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .logic import Function
-from .sim import CharError, Deck, run
+from .sim import Batch, CharError, Deck, run
 
 # Index grid: input slew (20-80%, ns) and output load (pF)
 SLEWS = [0.02, 0.05, 0.12, 0.3, 0.7, 1.5, 3.0]
 LOADS = [0.0005, 0.002, 0.005, 0.012, 0.03, 0.07, 0.16]
 
 # Grid points of the side-state search, as (slew index, load index) counted from
-# either end, so that a shorter grid keeps one light and one heavy point
-SEARCH_POINTS = [(1, 1), (-2, -2)]
+# either end, so that a shorter grid keeps its corner, a light, a middle and a heavy point.
+# The corner is there because charge left on a stack's inner nodes decides the slowest
+# state where the load is smallest.
+SEARCH_POINTS = [(0, 0), (1, 1), (3, 3), (-2, -2)]
+
+# A side state within this share of the slowest at some search point is swept too. Zero
+# sweeps only the states that are the slowest somewhere: near-equal states (the other data
+# inputs of a mux) would otherwise all be swept for a difference of a percent or two.
+NEAR = 0.0
+
+# Side states whose delays lie within this share of the slowest are not written apart
+SPREAD = 0.05
 
 # Point at which pin capacitance is taken
 CAPACITANCE_POINT = (2, 0)
@@ -26,7 +36,7 @@ class Arc:
     output: str
     sense: str
     when: dict = None  # side state of a conditional arc
-    states: dict = field(default_factory=dict)  # output direction -> side state
+    states: dict = field(default_factory=dict)  # output direction -> side states swept for it
     tables: dict = field(default_factory=dict)  # name -> 7x7 list of lists
 
 
@@ -65,6 +75,16 @@ def fastest(delays):
     return min(range(len(delays)), key=lambda index: (score[index], index))
 
 
+def candidates(delays, near=NEAR):
+    """Indices of the states that are slowest, or within near of it, at some search point."""
+    scores(delays)
+    found = set()
+    for point in range(len(delays[0])):
+        peak = max(row[point] for row in delays)
+        found |= {index for index, row in enumerate(delays) if row[point] >= (1 - near) * peak}
+    return sorted(found)
+
+
 def side_states(spec, pin):
     """Side states in which the pin can toggle between two legal input states."""
     sides = [other for other in spec.drivers() if other != pin]
@@ -88,43 +108,41 @@ def outputs_after(spec, pin, side):
 
 
 def search(spec, corner, netlist, folder, arcs):
-    """Pick each arc's slowest and fastest side states per output direction from two grid points."""
-    deck = Deck(spec, corner, netlist)
+    """Delays of every side state of each arc at the search points, by output direction."""
+    batch = Batch(spec, corner, netlist)
     plan = []
     for number, (pin, output, sense, states) in enumerate(arcs):
         if len(states) < 2:
             continue
+        deck = batch.deck(f"arc{number}")
         for index, state in enumerate(states):
             for point, (slew, load) in enumerate(SEARCH_POINTS):
                 key = f"s{number}x{index}x{point}"
                 deck.transient(key, pin, state, SLEWS[slew] * 1e-9, LOADS[load] * 1e-12, {output: outputs_after(spec, pin, state)[output]})
                 plan.append((number, index, point, key))
-    chosen = {}
+    measured = {}
     if not plan:
-        return chosen, 0
-    values = run(deck, folder)
+        return measured, 0
+    values = batch.run(folder)
     for number, (pin, output, sense, states) in enumerate(arcs):
         if len(states) < 2:
             continue
         for direction in ("rise", "fall"):
             delays = []
             for index, _ in enumerate(states):
-                row = []
-                for number2, index2, point, key in plan:
-                    if (number2, index2) == (number, index):
-                        row.append(values[(key, f"{output}.delay_{direction}")])
-                delays.append(row)
-            chosen[(number, direction, "slowest")] = states[slowest(delays)]
-            chosen[(number, direction, "fastest")] = states[fastest(delays)]
-    return chosen, deck.transients
+                delays.append([values[(key, f"{output}.delay_{direction}")]
+                               for number2, index2, point, key in plan if (number2, index2) == (number, index)])
+            measured[(number, direction)] = delays
+    return measured, batch.transients
 
 
 def characterise(spec, corner, netlist, folder, extremes=False):
     """Liberty figures of one cell at one corner.
 
-    With extremes, an arc whose side states differ is written once for each state that is
-    slowest or fastest on either edge, each under its own when, so that hold timing sees the
-    fastest path and setup the slowest.
+    Each table point is the slowest of the side states that were slowest, or nearly, at some
+    search point. With extremes, an arc whose side states differ is written once for each
+    such state and for the fastest, within each sense and under its own when, so that hold
+    timing sees the fastest path and setup the slowest.
     """
     folder = Path(folder)
     result = Result(spec.name, corner.name)
@@ -136,37 +154,52 @@ def characterise(spec, corner, netlist, folder, extremes=False):
         return result
 
     arcs = spec.arcs()
-    chosen, count = search(spec, corner, netlist, folder / "search", arcs)
+    measured, count = search(spec, corner, netlist, folder / "search", arcs)
     result.transients += count
 
-    deck = Deck(spec, corner, netlist)
+    batch = Batch(spec, corner, netlist)
     sweeps = {}
 
     def sweep(pin, state):
         signature = (pin, tuple(sorted(state.items())))
         if signature not in sweeps:
             sweeps[signature] = f"g{len(sweeps)}"
+            deck = batch.deck(sweeps[signature])
             for row, slew in enumerate(SLEWS):
                 for column, load in enumerate(LOADS):
                     key = f"{sweeps[signature]}r{row}c{column}"
                     deck.transient(key, pin, state, slew * 1e-9, load * 1e-12, outputs_after(spec, pin, state))
 
     for number, (pin, output, sense, states) in enumerate(arcs):
-        slow = {direction: chosen.get((number, direction, "slowest"), states[0]) for direction in ("rise", "fall")}
-        fast = {direction: chosen.get((number, direction, "fastest"), states[0]) for direction in ("rise", "fall")}
-        extreme = []
-        for state in list(slow.values()) + list(fast.values()):
-            if state not in extreme:
-                extreme.append(state)
-        if extremes and len(extreme) > 1:
-            for state in extreme:
-                arc = Arc(pin, output, sense, when=state, states={"rise": state, "fall": state})
-                sweep(pin, state)
-                result.arcs.append(arc)
+        if len(states) < 2:
+            arcs_here = [Arc(pin, output, sense, states={"rise": states[:1], "fall": states[:1]})]
+        elif not extremes:
+            # One arc whose every point is the worst of the states that are slowest somewhere
+            picked = {direction: [states[index] for index in candidates(measured[(number, direction)])]
+                      for direction in ("rise", "fall")}
+            arcs_here = [Arc(pin, output, sense, states=picked)]
         else:
-            arc = Arc(pin, output, sense, states=slow)
-            for state in slow.values():
-                sweep(pin, state)
+            # One conditional arc per state that is slowest or fastest, within each sense
+            arcs_here = []
+            for after in (1, 0):
+                group = [index for index, state in enumerate(states) if outputs_after(spec, pin, state)[output] == after]
+                if not group:
+                    continue
+                chosen = set()
+                for direction in ("rise", "fall"):
+                    delays = [measured[(number, direction)][index] for index in group]
+                    chosen |= {group[index] for index in candidates(delays)}
+                    slow, fast = slowest(delays), fastest(delays)
+                    if not all(delays[fast][point] >= (1 - SPREAD) * delays[slow][point] for point in range(len(SEARCH_POINTS))):
+                        chosen.add(group[fast])
+                for index in sorted(chosen):
+                    unate = "positive_unate" if after else "negative_unate"
+                    arcs_here.append(Arc(pin, output, unate, when=states[index],
+                                         states={"rise": [states[index]], "fall": [states[index]]}))
+        for arc in arcs_here:
+            for direction_states in arc.states.values():
+                for state in direction_states:
+                    sweep(pin, state)
             result.arcs.append(arc)
     # Pin capacitance in every side state, reusing swept points where there are any
     row, column = CAPACITANCE_POINT
@@ -179,14 +212,14 @@ def characterise(spec, corner, netlist, folder, extremes=False):
                 key = f"{sweeps[signature]}r{row}c{column}"
             else:
                 key = f"c{len(probes[pin])}{pin.lower()}"
-                deck.transient(key, pin, side, SLEWS[row] * 1e-9, LOADS[column] * 1e-12, outputs_after(spec, pin, side))
+                batch.deck(f"capacitance_{pin}").capacitance(key, pin, side, SLEWS[row] * 1e-9, LOADS[column] * 1e-12)
             probes[pin].append(key)
 
     states = spec.states()
     for index, state in enumerate(states):
-        deck.leakage(f"l{index}", state)
-    values = run(deck, folder / "grid")
-    result.transients += deck.transients
+        batch.deck("leakage").leakage(f"l{index}", state)
+    values = batch.run(folder / "grid")
+    result.transients += batch.transients
 
     leak = {}
     for index, state in enumerate(states):
@@ -196,21 +229,23 @@ def characterise(spec, corner, netlist, folder, extremes=False):
         leak[tuple(sorted(state.items()))] = power
 
     for arc in result.arcs:
-        for direction, state in arc.states.items():
-            signature = (arc.pin, tuple(sorted(state.items())))
-            prefix = sweeps[signature]
-            after_rise = outputs_after(spec, arc.pin, state)[arc.output]
-            # The output takes this direction when the input rises (edge 0) or falls (edge 1)
-            settled = spec.expand({**state, arc.pin: after_rise if direction == "rise" else 1 - after_rise})
-            leak_power = leak.get(tuple(sorted(settled.items())), 0.0)
+        for direction, states_here in arc.states.items():
             delay, slew, energy = [], [], []
             for row, _ in enumerate(SLEWS):
                 delay.append([])
                 slew.append([])
                 energy.append([])
                 for column, load in enumerate(LOADS):
-                    key = f"{prefix}r{row}c{column}"
-                    delay[-1].append(values[(key, f"{arc.output}.delay_{direction}")] * 1e9)
+                    # The slowest of the swept states at this point gives all three figures
+                    options = []
+                    for state in states_here:
+                        key = f"{sweeps[(arc.pin, tuple(sorted(state.items())))]}r{row}c{column}"
+                        options.append((values[(key, f"{arc.output}.delay_{direction}")], key, state))
+                    worst, key, state = max(options, key=lambda option: option[0])
+                    after_rise = outputs_after(spec, arc.pin, state)[arc.output]
+                    settled = spec.expand({**state, arc.pin: after_rise if direction == "rise" else 1 - after_rise})
+                    leak_power = leak.get(tuple(sorted(settled.items())), 0.0)
+                    delay[-1].append(worst * 1e9)
                     slew[-1].append(values[(key, f"{arc.output}.slew_{direction}")] * 1e9)
                     charge = values[(key, f"{arc.output}.charge_{direction}")]
                     window = values[(key, f"{arc.output}.window_{direction}")]

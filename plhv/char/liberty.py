@@ -92,6 +92,9 @@ def cell(spec, result, area):
     lines = [f"  cell ({spec.name}) {{", f"    area : {number(area)} ;"]
     if spec.physical:
         lines += ["    dont_touch : true ;", "    dont_use : true ;"]
+    elif spec.dual_rail:
+        # Dual-rail cells are instantiated by hand, never picked by synthesis
+        lines.append("    dont_use : true ;")
     leak = [power * 1e12 for _, power in result.leakage]
     lines.append(f"    cell_leakage_power : {number(sum(leak) / len(leak))} ;")
     if not spec.physical:

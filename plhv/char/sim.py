@@ -5,10 +5,13 @@ import os
 import re
 import shutil
 import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 SLEW_LOW, SLEW_HIGH, DELAY_AT = 0.2, 0.8, 0.5
 RESULT = re.compile(r"^PLHV\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+EMPTY = re.compile(r"^PLHV\s+(\S+)\s+(\S+)\s*$")
 
 
 class CharError(RuntimeError):
@@ -49,6 +52,7 @@ class Deck:
         self.control = []
         self.expected = []
         self.transients = 0
+        self.points = {}
 
     # Netlist
     def circuit(self):
@@ -101,7 +105,7 @@ class Deck:
         self.expected.append((key, name))
 
     # Points
-    def transient(self, key, pin, side, slew, load, outputs):
+    def transient(self, key, pin, side, slew, load, outputs, scale=1.0, stretch=1.0):
         """The pin rises at t0 and falls at t1 with the side inputs held; each output's two edges are measured.
 
         outputs maps an output to its value after the pin rises; its edges are named
@@ -109,11 +113,15 @@ class Deck:
         """
         vdd = self.corner.vdd
         ramp = ramp_time(slew)
-        settle = 1e-9 + 3 * ramp + 1.5e5 * load
+        settle = (1e-9 + 2 * ramp + 6e4 * load) * stretch
         t0 = 0.2e-9
         t1 = t0 + ramp + settle
         stop = t1 + ramp + settle
-        step = min(max(ramp / 40, 0.5e-12), 10e-12)
+        # Time step from the expected output edge, which the load slows far more than a
+        # fast input ramp does; the ramp's own corners are breakpoints anyway
+        edge = max(0.05 * ramp, 8e3 * load, 10e-12)
+        step = edge / 25 * scale
+        self.points[key] = (pin, side, slew, load, outputs)
         self._set({**self._levels(side, toggle=pin), "ramp": ramp, "cload": load, "t0": t0, "t1": t1})
         self.control.append(f"tran {step:.4g} {stop:.6g} 0 {step:.4g}")
         self.transients += 1
@@ -156,6 +164,28 @@ class Deck:
             self._echo(key, "partner.charge_rise", f"-{tag}r")
             self._echo(key, "partner.charge_fall", f"{tag}f")
 
+    def capacitance(self, key, pin, side, slew, load, scale=1.0, stretch=1.0):
+        """Input charge only: a short transient with the pin raised and lowered once."""
+        ramp = ramp_time(slew)
+        hold = (0.5e-9 + 2 * ramp) * stretch
+        t0 = 0.2e-9
+        t1 = t0 + ramp + hold
+        stop = t1 + ramp + hold
+        step = max(ramp / 20, 1e-12) * scale
+        self._set({**self._levels(side, toggle=pin), "ramp": ramp, "cload": load, "t0": t0, "t1": t1})
+        self.control.append(f"tran {step:.4g} {stop:.6g} 0 {step:.4g}")
+        self.transients += 1
+        self.points[key] = ("capacitance", pin, side, slew, load)
+        rails = [(pin, "input")] + ([(self.spec.partner(pin), "partner")] if self.spec.partner(pin) else [])
+        for rail, name in rails:
+            node = rail.lower()
+            first, second = ("r", "f") if name == "input" else ("f", "r")
+            tag = f"{key}_{name[0]}"
+            self.control.append(f"meas tran {tag}{first} integ i(v_{node}) from={t0:.6g} to={t1:.6g}")
+            self.control.append(f"meas tran {tag}{second} integ i(v_{node}) from={t1:.6g} to={stop:.6g}")
+            self._echo(key, f"{name}.charge_rise", f"-{tag}r")
+            self._echo(key, f"{name}.charge_fall", f"{tag}f")
+
     def leakage(self, key, state):
         """Operating point in an input state: supply and input currents."""
         self._set({**self._levels(state), "t0": 1e-9, "t1": 2e-9})
@@ -168,8 +198,75 @@ class Deck:
         return "\n".join(self.circuit() + [".control"] + self.control + [".endc", ".end", ""])
 
 
-def run(deck, folder):
-    """Run one deck in its own folder with one thread; return {(key, name): value}."""
+# ngspice processes at once; set by the command line from the core count, which
+# changes only how many decks run together, never what a deck holds
+SLOTS = threading.BoundedSemaphore(os.cpu_count() or 1)
+
+
+def limit(count):
+    global SLOTS
+    SLOTS = threading.BoundedSemaphore(max(1, count))
+
+
+class Batch:
+    """Decks of one cell at one corner, one per group of points, run side by side."""
+
+    def __init__(self, spec, corner, netlist):
+        self.spec, self.corner, self.netlist = spec, corner, netlist
+        self.decks = {}
+
+    def deck(self, group):
+        if group not in self.decks:
+            self.decks[group] = Deck(self.spec, self.corner, self.netlist)
+        return self.decks[group]
+
+    @property
+    def transients(self):
+        return sum(deck.transients for deck in self.decks.values())
+
+    def run(self, folder):
+        folder = Path(folder)
+        with ThreadPoolExecutor(max_workers=max(1, len(self.decks))) as pool:
+            futures = [pool.submit(self._run, deck, folder / group) for group, deck in sorted(self.decks.items())]
+            values = {}
+            for future in futures:
+                values.update(future.result())
+        return values
+
+    def _run(self, deck, folder):
+        """Run a deck; transients whose measurements failed run again with smaller time steps."""
+        values, missing = run(deck, folder, strict=False)
+        for attempt, (scale, stretch) in enumerate(RETRIES, start=1):
+            keys = sorted({key for key, _ in missing if key in deck.points})
+            if not keys or any(key not in deck.points for key, _ in missing):
+                break
+            again = Deck(self.spec, self.corner, self.netlist)
+            for key in keys:
+                point = deck.points[key]
+                if point[0] == "capacitance":
+                    again.capacitance(key, *point[1:], scale=scale, stretch=stretch)
+                else:
+                    again.transient(key, *point, scale=scale, stretch=stretch)
+            deck.transients += again.transients
+            found, missing = run(again, folder.with_name(f"{folder.name}.retry{attempt}"), strict=False)
+            values.update(found)
+        if missing:
+            shown = ", ".join(f"{key} {name}" for key, name in missing[:5])
+            raise CharError(f"{folder / 'ngspice.out'}: {len(missing)} results missing, first: {shown}")
+        return values
+
+
+# Time-step scale and settling-time stretch of the second and third try of a transient
+# whose measurements failed. ngspice now and then stops at a breakpoint with one step
+# and not with another, and a slow internal node can outlast the usual settling time.
+RETRIES = ((0.77, 3.0), (0.6, 6.0))
+
+
+def run(deck, folder, strict=True):
+    """Run one deck in its own folder with one thread; return {(key, name): value}.
+
+    Unless strict, the values that were read come back with the list of missing ones.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     init = kit_root() / "libs.tech/ngspice/.spiceinit"
@@ -178,15 +275,21 @@ def run(deck, folder):
         handle.write("\nset num_threads=1\n")
     (folder / "deck.sp").write_text(deck.text())
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.out", "w") as out:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT)
-    return parse((folder / "ngspice.out").read_text(), deck.expected, folder / "ngspice.out", result.returncode)
+    # ngspice's notes go to stderr, apart, so that none lands inside a result line
+    with SLOTS, open(folder / "ngspice.out", "w") as out, open(folder / "ngspice.err", "w") as err:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=out, stderr=err)
+    return parse((folder / "ngspice.out").read_text(), deck.expected, folder / "ngspice.out", result.returncode, strict)
 
 
-def parse(text, expected, source="ngspice output", status=0):
+def parse(text, expected, source="ngspice output", status=0, strict=True):
     values = {}
     for line in text.splitlines():
         if not line.startswith("PLHV"):
+            continue
+        empty = EMPTY.match(line)
+        if empty:
+            if strict:
+                raise CharError(f"{source}: {empty.group(1)} {empty.group(2)} has no value; a measurement failed")
             continue
         match = RESULT.match(line)
         if not match:
@@ -195,11 +298,17 @@ def parse(text, expected, source="ngspice output", status=0):
         try:
             number = float(value)
         except ValueError:
-            raise CharError(f"{source}: {key} {name} has no value ({value!r}); a measurement failed") from None
+            if strict:
+                raise CharError(f"{source}: {key} {name} has no value ({value!r}); a measurement failed") from None
+            continue
         if not math.isfinite(number):
-            raise CharError(f"{source}: {key} {name} is {value}; a measurement failed")
+            if strict:
+                raise CharError(f"{source}: {key} {name} is {value}; a measurement failed")
+            continue
         values[(key, name)] = number
     missing = [item for item in expected if item not in values]
+    if not strict:
+        return values, missing
     if missing:
         shown = ", ".join(f"{key} {name}" for key, name in missing[:5])
         raise CharError(f"{source}: {len(missing)} results missing (ngspice exit {status}), first: {shown}")

@@ -55,6 +55,7 @@ LAYERS = {
     "pSD": (14, 0),
     "DigiBnd": (16, 0),
     "Via1": (19, 0),
+    "Metal2": (10, 0),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
     "prBoundary": (189, 4),

@@ -47,15 +47,16 @@ the Makefile sets.
 
 | folder | contents |
 |---|---|
-| `plhv/layout/` | gdsfactory sources, one module per cell, and `row.py` for the row template |
+| `plhv/layout/` | gdsfactory sources, one module per cell, `row.py` for the row template and `grid.py`, the placer and router of the larger cells |
 | `plhv/lef.py` | the LEF writer |
 | `plhv/char/` | the characteriser and Liberty writer |
 | `plhv/verilog.py` | Verilog models with specify delays from the typical Liberty |
 | `plhv/leakcheck.py` | re-simulation of every Liberty leakage entry |
 | `cells/` | hand-written CDL and functional Verilog bodies, one pair per cell |
+| `benches/` | ngspice benches for the specification's rows (swing, standby) |
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `signoff/` | `plhv.toml`, the scope lists, the locked limits and `pending` |
-| `doc/` | row template, characterisation and design review |
+| `doc/` | row template, cells, characterisation and design review |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/`; `tests/built/` runs after the build |
 
 ## CI stage times

@@ -33,16 +33,14 @@ states these thresholds with `slew_derate_from_library : 1`. Each output is
 loaded by a plain capacitor of the index load.
 
 One transient per grid point raises the input and lowers it again with the
-side inputs held, so it gives both output edges of the arc. The settling time
-after each edge grows with the ramp and the load, and the longest run at
-the slow corner is under 30 ns.
+side inputs held, so it gives both output edges of the arc.
 
 | figure | how it is measured |
 |---|---|
 | `cell_rise`, `cell_fall` | input 50% to output 50% |
 | `rise_transition`, `fall_transition` | output 20% to 80% |
 | `rise_power`, `fall_power` | charge drawn from VDD over the edge's window times VDD, less the load's C VDD^2 on a rising output and less the leakage over the window |
-| pin capacitance | charge delivered by the input's source over each edge, divided by VDD, at slew 0.12 ns and the smallest load |
+| pin capacitance | charge delivered by the input's source over each edge, divided by VDD, at slew 0.12 ns and the smallest load, the largest over every side state |
 | `leakage_power` | operating point in each legal input state, as the power drawn from every source (VDD and the input drivers) |
 | `cell_leakage_power` | the mean of the states |
 | area | the prBoundary of the cell's GDS |
@@ -68,23 +66,40 @@ tables close to linear between points.
 
 ## Side states
 
-An arc whose output depends on other inputs is measured in its slowest side
-state, as sign-off requires of a delay without a `when`. We find that state
-by running every side state at two grid points (slew 0.05 ns with load 2 fF,
-and slew 1.5 ns with load 70 fF), dividing each delay by the largest at its
-point and taking the state with the largest sum. The whole grid is then swept
-in that state only, once per output edge if the two edges have different
-slowest states. This keeps the run count at about a quarter of a full
-sweep over all side states.
+An arc whose output depends on other inputs must hold, at every point, the
+delay of its slowest side state, as sign-off requires of a delay without a
+`when`. The slowest state can change across the grid. In `pl_mux4_1` the
+charge left on the inner nodes of the series stacks makes a different data
+pattern the slowest at small and at large loads. We therefore run every side
+state at four grid points (the first point of the grid, slew 0.05 ns with
+load 2 fF, slew 0.3 ns with load 12 fF, and slew 1.5 ns with load 70 fF) and
+sweep each state that is the slowest at any of them. Each table point then takes the delay of the slowest
+swept state at that point, with that state's slew and energy. One to three
+states are swept per edge, against eight to sixteen for a full sweep. States
+that differ by a percent or two, such as the unselected data inputs of a
+mux, may leave a table that much short of the true worst case, well inside
+the 5% that sign-off allows.
 
 The fast corner serves the block's hold timing, which needs the shortest
-delay. At that corner an arc whose side states differ is therefore written
-once for each state that is slowest or fastest on either edge, each as its
-own `timing` group with `when` and `sdf_cond`. STA then takes the least of
-them for hold and the greatest for setup, and each conditional arc still
-holds the slowest delay its own `when` allows. `pl_inv_1` has no side inputs,
-so its arcs are plain. The conditional path is exercised by a static XOR
-netlist in `tests/cases/`.
+delay. At that corner an arc whose side states differ is therefore split by
+sense, and written once for each state that is swept as above and once for
+the fastest state when it is more than 5% faster at every search point. Each
+such arc has its own `when` and `sdf_cond` and the sense of that one state,
+so STA takes the least of them for hold and the greatest for setup, and each
+still holds the slowest delay its own `when` allows. The conditional path is
+exercised by a static XOR netlist in `tests/cases/`.
+
+## Time steps
+
+The longest time step of a transient is a 25th of the expected output edge,
+which is the larger of 5% of the input ramp, 8 kohm times the load and 10 ps.
+Each edge is given 1 ns plus twice the ramp plus 60 kohm times the load to
+settle. Now and then ngspice stops at a breakpoint of the input ramp with a
+time step of 1e-24 s, or a slow inner node outlasts the settling time. A
+transient whose measurements fail runs again alone, first with 0.77 times the
+step and three times the settling time and then with 0.6 times the step and
+six times the settling time, and the characteriser stops with an error if
+the third try fails too. The retries are counted with the transients.
 
 ## Runs
 
@@ -97,10 +112,12 @@ characteriser prints the number of transients it ran.
 
 | run | transients | time |
 |---|---|---|
-| `make lib`, three corners, `pl_inv_1` and `pl_tap`, 8 cores | 147 (49 per corner) | 17 s |
+| `make lib`, three corners, `pl_inv_1`, `pl_tap`, `pl_xor2_cpl_1` and `pl_mux4_1`, 8 cores | 4,193 (1,253 typical, 1,159 slow, 1,781 fast) | 1,068 s |
 
-The count grows by 49 for each arc and edge state, plus four transients per
-side state for arcs that need the search.
+The count grows by 49 for each swept side state, by four for each side state
+that the search runs, by one short transient for each side state in which a
+pin's capacitance is taken, and by every retry. `pl_mux4_1` takes most of it,
+with sixteen side states on each select arc.
 
 ## Physical-only cells
 

@@ -91,9 +91,33 @@ Sign-off does not judge a tap's ties inside `pl_tap` itself. They are
 proved in the routed test block, where every transistor's body must reach its
 rail through a tap.
 
+## Cell generator
+
+`pl_inv_1` and `pl_tap` are drawn rectangle by rectangle. Larger cells are
+described in `plhv/layout/grid.py` terms: each diffusion strip is a list of
+nets in which diffusion nodes and gates alternate, and the generator places
+them on a column grid and routes the nets. Diffusion contacts sit on even
+columns and gates on odd ones, 0.415 um apart, so a contacted gate pitch of
+0.83 um holds Cnt.f (0.11 um) for a 0.45 um nMOS gate. Metal1 and Metal2 use
+ten horizontal tracks between the rails at a pitch of 0.37 um, which keeps a
+via pad clear of the next track (M1.b). The nMOS zone then ends at 1.69 um
+and the pMOS zone starts at 2.51 um, so that a poly contact on either of the
+two tracks in the gap keeps Cnt.e (0.14 um) from the Activ.
+
+Nets are routed with negotiated congestion. Each net may at first share a
+node, a via position or a pad position with others, and the price of sharing
+rises round by round until no resource is shared, with a bound of 200 rounds.
+A gate's poly contact may land on the gap tracks or beyond its own zone,
+whichever its net reaches. Metal2 is dearer than Metal1, and dearer still
+across, so it is used only where Metal1 cannot pass. Every Metal1 piece of a
+port carries the pin shape and the port's text, and restored nodes carry text
+alone.
+
 ## Cell sizes
 
 | cell | sites | size (um) |
 |---|---|---|
 | `pl_inv_1` | 3 | 1.44 x 4.20 |
 | `pl_tap` | 2 | 0.96 x 4.20 |
+| `pl_xor2_cpl_1` | 15 | 7.20 x 4.20 |
+| `pl_mux4_1` | 33 | 15.84 x 4.20 |
