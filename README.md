@@ -61,14 +61,17 @@ the Makefile sets.
 
 ## CI stage times
 
-Measured with `.ci/run` on a fresh clone of commit 17740bf, with an empty HOME,
-on this machine's 8 cores (2026-12-19).
+Measured with `.ci/run` on a fresh clone of commit 00debf9, with an empty
+HOME, on this machine's 8 cores (2026-12-19). The build stage is almost all
+characterisation (4,193 transients in 1,005 s). No run on a 2-core machine
+has been timed yet.
 
 | stage | time |
 |---|---|
-| install (layout environment, uv cache empty) | 37 s |
-| unit tests | 44 s |
-| build (GDS, LEF, extraction) | 13 s |
-| central gate | 16 s |
-| whole plhv run | 13 s |
-| all of `.ci/run` | 2 min 3 s |
+| install (layout environment, uv cache empty) | 36 s |
+| unit tests | 94 s |
+| build (GDS, LEF, extraction, Liberty, Verilog) | 1,027 s |
+| central gate | 63 s |
+| whole plhv run | 84 s |
+| own tests (leakage re-simulation, second opinions) | 15 s |
+| all of `.ci/run` | 22 min |

@@ -112,7 +112,7 @@ characteriser prints the number of transients it ran.
 
 | run | transients | time |
 |---|---|---|
-| `make lib`, three corners, `pl_inv_1`, `pl_tap`, `pl_xor2_cpl_1` and `pl_mux4_1`, 8 cores | 4,193 (1,253 typical, 1,159 slow, 1,781 fast) | 1,068 s |
+| `make lib` in `.ci/run` on a fresh clone of 00debf9, three corners, `pl_inv_1`, `pl_tap`, `pl_xor2_cpl_1` and `pl_mux4_1`, 8 cores | 4,193 (1,253 typical, 1,159 slow, 1,781 fast) | 1,005 s |
 
 The count grows by 49 for each swept side state, by four for each side state
 that the search runs, by one short transient for each side state in which a
