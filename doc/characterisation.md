@@ -160,10 +160,10 @@ on the committed typical Liberty of this change.
 
 | figure | Liberty or Verilog | second opinion | difference | band |
 |---|---|---|---|---|
-| `pl_inv_1` pin `A` capacitance | 3.3975 fF | 3.6422 fF from gate area and the kit's oxide thickness | -6.7% | 0.75 to 1.5 times |
-| `rise_power` at 0.12 ns, 5 fF | 0.031041 pJ | 0.031054 pJ from a separate ngspice deck | -0.04% | 10% |
-| `fall_power` at 0.12 ns, 5 fF | -0.0041631 pJ | -0.0041777 pJ from the same deck | -0.35% | 10% |
-| specify `(A => Y)` | (0.0816, 0.0697) ns | `cell_rise` 0.08157, `cell_fall` 0.069719 at slew index 2, load index 2 | equal at four decimals | exact |
+| `pl_inv_1` pin `A` capacitance | 3.4002 fF | 3.6422 fF from gate area and the kit's oxide thickness | -6.6% | 0.75 to 1.5 times |
+| `rise_power` at 0.12 ns, 5 fF | 0.031051 pJ | 0.031054 pJ from a separate ngspice deck | -0.01% | 10% |
+| `fall_power` at 0.12 ns, 5 fF | -0.0041769 pJ | -0.0041777 pJ from the same deck | -0.02% | 10% |
+| specify `(A => Y)` | (0.0816, 0.0697) ns | `cell_rise` 0.081569, `cell_fall` 0.069737 at slew index 2, load index 2 | equal at four decimals | exact |
 
 The hand capacitance is the gate area of both devices (0.27 and 0.48 um^2)
 times an oxide capacitance from the kit's `toxo` for each device type (7.43 nm
