@@ -25,16 +25,18 @@ N_TOP = 1.69
 P_BOTTOM = 2.51
 
 # Half sizes of pads and wires
-WIRE = 0.08
-WIDE = 0.13
+WIRE = row.METAL1_WIDTH / 2
+WIDE = row.CONT / 2 + row.METAL1_ENDCAP
 VIA = 0.095
 VIA_M1 = (0.145, 0.105)
 VIA_M2 = (0.10, 0.145)
 M2_WIRE = 0.10
-M2_END = 0.18
-POLY_PAD = 0.15
+POLY_PAD = row.CONT / 2 + row.CONT_POLY_ENCLOSURE
 
+# Minimum areas (M1.d, Mn.d) and Metal2 spacing (Mn.b)
 METAL1_AREA = 0.09
+METAL2_AREA = 0.144
+METAL2_SPACE = 0.21
 SUPPLIES = {"VSS": 0.0, "VDD": row.HEIGHT}
 
 
@@ -481,7 +483,7 @@ def grow(shapes, width):
             found.insert(db.Box(round(x0 * scale), round(y0 * scale), round(x1 * scale), round(y1 * scale)))
         return found.merged()
 
-    for layer, area, space in ((1, METAL1_AREA, row.METAL1_SPACE), (2, 0.144, 0.21)):
+    for layer, area, space in ((1, METAL1_AREA, row.METAL1_SPACE), (2, METAL2_AREA, METAL2_SPACE)):
         for net in shapes:
             own = region(shapes[net][layer])
             others = region([rect for other in shapes if other != net for rect in shapes[other][layer]])
