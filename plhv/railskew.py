@@ -429,36 +429,36 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=max(1, min(len(work), cores()))) as pool:
         measured = dict(zip(work, pool.map(run, work)))
     for cell, corner in work:
-            try:
-                judged = measured[(cell, corner)]
-                if isinstance(judged, SkewError):
-                    raise judged
-                lagging, lag_fail = figure(judged, +1)
-                leading, lead_fail = figure(judged, -1)
-            except SkewError as error:
-                print(f"railskew: {cell} at {corner}: {error}", file=sys.stderr)
-                status = 1
-                continue
-            write_points(args.out / cell / f"{corner}.csv", judged)
-            if lagging is None or leading is None:
-                print(f"railskew: {cell} at {corner}: Liberty misses ngspice by more than 5 % at zero skew", file=sys.stderr)
-                status = 1
-                continue
-            results[(cell, corner)] = (round(lagging * 1e12), round(leading * 1e12))
-            shown = [f"{value * 1e12:g} ps" + (f" (fails at {fail * 1e12:g})" if fail is not None else " (swept to the end)")
-                     for value, fail in ((lagging, lag_fail), (leading, lead_fail))]
-            aligned = [item for item in judged if item.point.skew == 0]
-            worst = max(aligned, key=lambda item: max(item.late - item.setup, item.hold - item.early))
-            excess = max(worst.late - worst.setup, worst.hold - worst.early)
-            print(f"{cell} {corner}: lagging {shown[0]}, leading {shown[1]}; with aligned rails ngspice is at most"
-                  f" {excess * 1e12:.1f} ps ({100 * max(worst.setup_error, worst.hold_error):.2f} %) outside STA"
-                  f" ({worst.point.edge.name()} to {worst.output})")
-            # Where a state has no arc of its own, COND-annotated simulation times it by the slowest arc
-            shares = [max(item.late / item.aware_setup - 1, 1 - item.early / item.aware_hold) for item in aligned]
-            worst_aware = max(range(len(aligned)), key=lambda index: shares[index])
-            print(f"{cell} {corner}: with aligned rails and only the arcs whose when holds, ngspice is at most"
-                  f" {100 * shares[worst_aware]:.2f} % outside ({aligned[worst_aware].point.edge.name()} to"
-                  f" {aligned[worst_aware].output})")
+        try:
+            judged = measured[(cell, corner)]
+            if isinstance(judged, SkewError):
+                raise judged
+            lagging, lag_fail = figure(judged, +1)
+            leading, lead_fail = figure(judged, -1)
+        except SkewError as error:
+            print(f"railskew: {cell} at {corner}: {error}", file=sys.stderr)
+            status = 1
+            continue
+        write_points(args.out / cell / f"{corner}.csv", judged)
+        if lagging is None or leading is None:
+            print(f"railskew: {cell} at {corner}: Liberty misses ngspice by more than 5 % at zero skew", file=sys.stderr)
+            status = 1
+            continue
+        results[(cell, corner)] = (round(lagging * 1e12), round(leading * 1e12))
+        shown = [f"{value * 1e12:g} ps" + (f" (fails at {fail * 1e12:g})" if fail is not None else " (swept to the end)")
+                 for value, fail in ((lagging, lag_fail), (leading, lead_fail))]
+        aligned = [item for item in judged if item.point.skew == 0]
+        worst = max(aligned, key=lambda item: max(item.late - item.setup, item.hold - item.early))
+        excess = max(worst.late - worst.setup, worst.hold - worst.early)
+        print(f"{cell} {corner}: lagging {shown[0]}, leading {shown[1]}; with aligned rails ngspice is at most"
+              f" {excess * 1e12:.1f} ps ({100 * max(worst.setup_error, worst.hold_error):.2f} %) outside STA"
+              f" ({worst.point.edge.name()} to {worst.output})")
+        # Where a state has no arc of its own, COND-annotated simulation times it by the slowest arc
+        shares = [max(item.late / item.aware_setup - 1, 1 - item.early / item.aware_hold) for item in aligned]
+        worst_aware = max(range(len(aligned)), key=lambda index: shares[index])
+        print(f"{cell} {corner}: with aligned rails and only the arcs whose when holds, ngspice is at most"
+              f" {100 * shares[worst_aware]:.2f} % outside ({aligned[worst_aware].point.edge.name()} to"
+              f" {aligned[worst_aware].output})")
     if args.write and results and not status:
         command = " ".join(["python -m plhv.railskew", *args.cells, *(f"--corner {name}" for name in args.corner or [])])
         write_figures(args.write, results, f"{command} --write {args.write}")
