@@ -268,8 +268,11 @@ Cases found in use
        flip-flop and select trees are held to. The bounds weigh every arc,
        as OpenSTA does without case analysis.
      - ``tests/built/test_railskew_figures.py``, ``tests/test_railskew.py``,
-       and ``tests/built/test_complement_path.py``, whose 5% comparison is a
-       listed miss (``plan:test:complement-path``).
+       and ``tests/built/test_complement_path.py``: from two ramps, OpenSTA's
+       path through ``u_xor/A_N`` is within 1.8% of ngspice at every corner
+       with the rails together, and within 1.1% with ``A_N`` 25 ps late;
+       behind two ``pl_inv_1`` its 5% comparison is a listed miss
+       (``plan:test:complement-path``).
    * - U3
      - The three corners read into one OpenSTA session gave 80 warnings of
        timing groups missing from the fast file.

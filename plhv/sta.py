@@ -264,6 +264,135 @@ def stage_split(corner_name, folder, liberty=None):
     return {edge: (ours.get(edge), ngspice[edge]) for edge in EDGES}
 
 
+# Lagging complement rail: the XOR's A pair driven straight from two ramps, A_N later by LAG
+LAG_NETLIST = """module lagging_rail (a, a_n, b, b_n, y, y_n);
+  input a, a_n, b, b_n;
+  output y, y_n;
+  pl_xor2_cpl_1 u_xor (.A(a), .A_N(a_n), .B(b), .B_N(b_n), .Y(y), .Y_N(y_n));
+endmodule
+"""
+
+# The lag of issue 15's example, where the Liberty of the time was 12 to 14 % short at typical
+LAG = 25e-12
+
+
+def sta_lagging(liberty, folder, slew, load, lag=LAG):
+    """STA's delay from a_n falling, lag after a rises, through u_xor/A_N to each edge of y, in seconds."""
+    liberty = Path(liberty).resolve()
+    if not liberty.is_file():
+        raise StaError(f"{liberty}: no such Liberty file")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "lagging_rail.v").write_text(LAG_NETLIST)
+    lines = [
+        f"read_liberty {tcl_word(liberty)}",
+        "read_verilog lagging_rail.v",
+        "link_design lagging_rail",
+        "create_clock -name virtual -period 100",
+        "set_input_delay 0 -clock virtual [get_ports {a b b_n}]",
+        f"set_input_delay {lag * 1e9:g} -clock virtual [get_ports a_n]",
+        "set_output_delay 0 -clock virtual [all_outputs]",
+        f"set_input_transition {slew * 1e9:g} [all_inputs]",
+        f"set_load {load * 1e12:g} [all_outputs]",
+    ]
+    for edge in EDGES:
+        lines.append(f'puts "PATH {edge}"')
+        lines.append(f"report_checks -fall_from a_n -through u_xor/A_N -{edge}_to y -format full -digits 5 -fields {{input_pins}}")
+    return lagging_of(run("\n".join(lines) + "\n", folder), lag, folder / "session.log")
+
+
+def lagging_of(text, lag, source="OpenSTA output"):
+    """Arrival at y less the lag of a_n, per edge of y; each path must start at a_n and pass u_xor/A_N."""
+    said = [match.group(0).strip() for match in COMPLAINT.finditer(text)]
+    if said:
+        raise StaError(f"{source}: OpenSTA complained: {said[0]}")
+    reports = re.split(r"^PATH (rise|fall)$", text, flags=re.M)[1:]
+    found = {}
+    for edge, report in zip(reports[::2], reports[1::2]):
+        if not re.search(r"^\s.*\ba_n \(in\)", report, re.M) or not re.search(r"^\s.*\bu_xor/A_N\b", report, re.M):
+            raise StaError(f"{source}: no path from a_n through u_xor/A_N to y {edge}")
+        arrival = ARRIVAL.findall(report)
+        if len(arrival) != 1:
+            raise StaError(f"{source}: no data arrival time for y {edge}")
+        found[edge] = float(arrival[0]) * 1e-9 - lag
+    if set(found) != set(EDGES):
+        raise StaError(f"{source}: OpenSTA reported {len(found)} of {len(EDGES)} paths")
+    return found
+
+
+def spice_lagging(corner, folder, slew, load, lag=LAG, extracted=ROOT / "build" / "extracted"):
+    """ngspice's delay from a_n crossing 50 %, lag after a, to each edge of y, in seconds."""
+    path = Path(extracted) / "pl_xor2_cpl_1.spice"
+    if not path.is_file():
+        raise StaError(f"{path}: no extracted netlist (run make extract)")
+    match = re.search(r"^\.subckt\s+pl_xor2_cpl_1\s+(.*)$", re.sub(r"\n\+", " ", path.read_text()), re.M | re.I)
+    if not match:
+        raise StaError(f"{path}: no .subckt pl_xor2_cpl_1")
+    ports = [word.upper() for word in match.group(1).split() if "=" not in word]
+    nodes = {"A": "a", "A_N": "a_n", "B": "b", "B_N": "b_n", "Y": "y", "Y_N": "y_n", "VDD": "vdd", "VSS": "vss"}
+    if set(ports) != set(nodes):
+        raise StaError(f"{path}: ports {' '.join(ports)}, expected {' '.join(sorted(nodes))}")
+    vdd, ramp, start = corner.vdd, slew / 0.6, 0.5e-9
+    late = start + lag
+    stop = late + ramp + 3e-9
+    lines = [
+        f"* lagging complement rail at {corner.name}",
+        f".lib {spice.models()} {corner.section}",
+        f".temp {corner.temp:g}",
+        f".include {path.resolve()}",
+        f"xxor {' '.join(nodes[port] for port in ports)} pl_xor2_cpl_1",
+        f"vvdd vdd 0 {vdd:g}",
+        "vvss vss 0 0",
+        f"va a 0 pwl(0 0 {start:g} 0 {start + ramp:.6g} {vdd:g})",
+        f"van a_n 0 pwl(0 {vdd:g} {late:.6g} {vdd:g} {late + ramp:.6g} 0)",
+        "vb b 0 0",
+        f"vbn b_n 0 {vdd:g}",
+        f"cy y 0 {load:g}",
+        f"cyn y_n 0 {load:g}",
+        ".options method=gear reltol=1e-4 chgtol=1e-16",
+        ".control",
+    ]
+    for edge, level in EDGES.items():
+        lines += [
+            f"alter vb dc {vdd * level:g}",
+            f"alter vbn dc {vdd * (1 - level):g}",
+            f"tran {stop / 1000:.4g} {stop:.6g} 0 {ramp / 20:.4g}",
+            f"meas tran {edge}_n when v(a_n)={vdd / 2:g} fall=1",
+            f"meas tran {edge}_y when v(y)={vdd / 2:g} {edge}=1",
+            f"let {edge}_delay = {edge}_y - {edge}_n",
+            f'echo "PATH {edge} $&{edge}_delay"',
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    try:
+        status, text, _ = spice.run("\n".join(lines), folder)
+    except spice.SpiceError as error:
+        raise StaError(str(error)) from None
+    found = {}
+    for edge in EDGES:
+        match = re.search(rf"^PATH {edge} (\S+)$", text, re.M)
+        try:
+            found[edge] = float(match.group(1)) if match else None
+        except ValueError:
+            found[edge] = None
+        if found[edge] is None or not found[edge] > 0:
+            raise StaError(f"{Path(folder) / 'deck.out'}: no path delay for y {edge} (ngspice exit {status})")
+    return found
+
+
+def lagging_rail(corner_name, folder, liberty=None, lag=LAG):
+    """STA against ngspice from the lagging complement rail, at the specify delays' table point."""
+    known = corners()
+    if corner_name not in known:
+        raise StaError(f"unknown corner {corner_name}")
+    liberty = liberty or ROOT / "lib" / f"plhv_{corner_name}.lib"
+    slew, load = SLEWS[SLEW_INDEX] * 1e-9, LOADS[LOAD_INDEX] * 1e-12
+    folder = Path(folder)
+    sta = sta_lagging(liberty, folder / "sta", slew, load, lag)
+    ngspice = spice_lagging(known[corner_name], folder / "ngspice", slew, load, lag)
+    return sta, ngspice, compare(sta, ngspice)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m plhv.sta")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -273,6 +402,10 @@ def main(argv=None):
     path = commands.add_parser("path", help="a path through u_xor/A_N, STA against ngspice")
     path.add_argument("--corner", default="typ_3p30V_25C")
     path.add_argument("--out", type=Path, default=ROOT / "build" / "sta" / "path")
+    lagging = commands.add_parser("lagging", help="the XOR's A pair from two ramps, A_N late by --lag ps, STA against ngspice")
+    lagging.add_argument("--corner", default="typ_3p30V_25C")
+    lagging.add_argument("--lag", type=float, default=LAG * 1e12)
+    lagging.add_argument("--out", type=Path, default=ROOT / "build" / "sta" / "lagging")
     args = parser.parse_args(argv)
 
     try:
@@ -282,6 +415,13 @@ def main(argv=None):
                 print(f"sta: {line}")
             print(f"sta: {len(args.libraries)} corners read in one session, {len(said)} complaints")
             return 1 if said else 0
+        if args.command == "lagging":
+            sta, ngspice, judged = lagging_rail(args.corner, args.out, lag=args.lag * 1e-12)
+            for edge, (error, good) in judged.items():
+                print(f"a_n fall {args.lag:g} ps after a to y {edge} through u_xor/A_N at {args.corner}: "
+                      f"STA {sta[edge] * 1e12:.1f} ps, ngspice {ngspice[edge] * 1e12:.1f} ps, {100 * error:+.1f} %"
+                      f"{'' if good else ' (over 5 %)'}")
+            return 0
         sta, ngspice, judged = complement_path(args.corner, args.out)
     except (StaError, OSError) as error:
         print(f"sta: {error}", file=sys.stderr)

@@ -336,6 +336,43 @@ is to exclude, and `pl_inv_1` falls below it. The comparison in
 `tests/built/test_complement_path.py` is therefore an expected failure
 until the drive rule and its cells exist.
 
+Driven as the characteriser drives it, the complement path agrees. In a
+second netlist the XOR's `A` and `A_N` come straight from two input ports
+with 0.12 ns ramps, `A_N` falls `lag` after `A` rises (`set_input_delay` on
+`a_n`), and `report_checks -fall_from a_n -through u_xor/A_N` gives the path
+from the complement rail. `python -m plhv.sta lagging --corner CORNER --lag
+PS` compares STA's delay from `a_n` with ngspice's time from `a_n`
+crossing 50 % to `y` crossing 50 % on the extracted XOR, 5 fF on each
+output. The figures below come from that command on this change.
+
+| corner | lag (ps) | `y` | STA (ps) | ngspice (ps) | difference |
+|---|---|---|---|---|---|
+| typ_3p30V_25C | 0 | rise | 159.1 | 159.2 | -0.0 % |
+| typ_3p30V_25C | 0 | fall | 115.5 | 113.4 | +1.8 % |
+| typ_3p30V_25C | 25 | rise | 159.1 | 158.0 | +0.7 % |
+| typ_3p30V_25C | 25 | fall | 115.5 | 87.8 | +31.5 % |
+| slow_3p00V_125C | 0 | rise | 221.4 | 221.5 | -0.0 % |
+| slow_3p00V_125C | 0 | fall | 213.6 | 210.4 | +1.5 % |
+| slow_3p00V_125C | 25 | rise | 221.4 | 220.5 | +0.4 % |
+| slow_3p00V_125C | 25 | fall | 213.6 | 193.9 | +10.2 % |
+| fast_3p60V_m40C | 0 | rise | 124.3 | 124.3 | -0.0 % |
+| fast_3p60V_m40C | 0 | fall | 67.4 | 66.5 | +1.2 % |
+| fast_3p60V_m40C | 25 | rise | 124.3 | 122.9 | +1.1 % |
+| fast_3p60V_m40C | 25 | fall | 67.4 | 40.3 | +67.0 % |
+
+With the rails together STA is within 1.8 % at every corner. With `A_N`
+25 ps late, `y` rising follows the later rail, because it waits for `X_N`
+to fall through the pass device from `A_N`, and STA times it from `A_N`
+within 1.1 %. `y` falling follows the earlier rail: `A` rising lifts `X_N`
+through its pass device, so ngspice's `y` falls about one table delay after
+`A` and only 40 to 194 ps after `A_N`. STA's latest arrival, taken from
+`A_N`, is then later than ngspice, which is safe for setup, while its
+earliest, taken from `A`, is the one that hold uses. The rail-skew bench
+below measures both bounds over the sweep. `tests/built/test_complement_path.py`
+holds the rails-together paths to 5 % at all three corners, the lagging
+rising path to 5 %, and the lagging falling path to lie no earlier than
+ngspice.
+
 ## Second opinions
 
 Sign-off simulates delays, slews and leakage again, but it bounds pin
