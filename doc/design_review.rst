@@ -132,7 +132,7 @@ Findings of the first review
      - None yet that keeps every check. README records the measured time on
        each machine, and a run over 60 minutes goes into ``signoff/pending``.
      - ``.ci/run`` under ``taskset -c 0,1`` on a fresh clone, recorded in
-       README's stage table.
+       README's stage table: 50 minutes at commit d244c14.
 
 Findings of the review of the revision
 --------------------------------------
@@ -167,7 +167,8 @@ Findings of the review of the revision
      - A 2-core time over 60 minutes is a measured row of
        ``signoff/pending``; a run past the hard stop is cut in cost, never in
        corners, cells or grid points.
-     - ``.ci/run`` under ``taskset -c 0,1``, recorded in README.
+     - ``.ci/run`` under ``taskset -c 0,1``, recorded in README: 50 minutes
+       at commit d244c14, so no row is needed now.
    * - 15
      - Two of three ways to characterise pass inputs cannot pass both the path
        bench and sign-off, and the bench left out the fast corner.
@@ -320,4 +321,19 @@ Cases found in use
        by the constrained pin's edge.
      - ``tests/test_sequential.py`` checks the names and the edge each probe
        drives, and the whole run passes every ``pl_dfrbp_1`` constraint item.
+   * - U8
+     - The drive rule's resistance form (both slopes between 5 and 12 fF at
+       most a quarter of ``pl_inv_1``'s) cannot be met by four ``pl_inv_1``
+       in parallel, which the rule named as its model. ``pl_inv_4``, drawn as
+       those four, measures 2.30 and 2.31 kohm at typical against 1.51 and
+       1.47, because at that load its 0.12 ns input ramp sets much of the
+       slope.
+     - medium
+     - Nothing is eased: the resistance form stays as written and its miss
+       is listed (``plan:rule:drive-resistance``). ``pl_inv_4`` meets the
+       rule's path-bench form, the pass cell's stage on its slow side within
+       5%, at every corner.
+     - ``tests/built/test_pathbench.py``: ``pl_inv_4`` driving
+       ``pl_xor2_cpl_1`` and ``pl_mux4_cpl_1`` (-3.5 to -4.0%), and its
+       resistance form as a strict expected failure.
 

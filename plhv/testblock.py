@@ -100,6 +100,15 @@ def mux4(netlist, data, select):
     return y
 
 
+def drive(netlist, pair):
+    """A pl_inv_4 on each rail with the rails crossed: the same dual-rail value, driven at the pass-input drive rule."""
+    true, complement = pair
+    y, y_n = netlist.wire("d"), netlist.wire("d")
+    netlist.add("pl_inv_4", "drv", {"A": complement, "Y": y})
+    netlist.add("pl_inv_4", "drv", {"A": true, "Y": y_n})
+    return y, y_n
+
+
 def register(netlist, data, clock, reset):
     """A flip-flop whose Q and Q_N make a dual rail."""
     q, q_n = netlist.wire("q"), netlist.wire("q")
@@ -121,8 +130,9 @@ def mux4_cpl(netlist, data, select):
 
 def build():
     """Inverters make the inputs' dual rails, a tree of CPL XORs takes their parity, and the static mux
-    reads the first XOR level. Two flip-flops feed a CPL XOR from Q and Q_N, and two more the selects of
-    a CPL mux that reads the first XOR level."""
+    reads the first XOR level. Two flip-flops feed a CPL XOR from Q and Q_N through a pl_inv_4 on each
+    rail, as the drive rule for pass inputs asks, and two more the selects of a CPL mux that reads the
+    first XOR level."""
     netlist = Netlist(NAME)
     a = [dual_rail(netlist, net) for net in netlist.bus("a", 4)]
     b = [dual_rail(netlist, net) for net in netlist.bus("b", 4)]
@@ -137,7 +147,7 @@ def build():
     netlist.output("mux", mux4(netlist, [y for y, _ in first], select))
 
     clock, reset = netlist.input("clk"), netlist.input("rst_n")
-    stored = [register(netlist, net, clock, reset) for net in netlist.bus("c", 2)]
+    stored = [drive(netlist, register(netlist, net, clock, reset)) for net in netlist.bus("c", 2)]
     registered = xor2_cpl(netlist, *stored)
     netlist.output("reg_parity", registered[0])
     netlist.output("reg_parity_n", registered[1])

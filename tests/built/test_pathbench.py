@@ -141,6 +141,41 @@ def test_driver_below_rule_misses(results, cell, corner, driver):
     assert slowest.difference < -LIMIT
 
 
+# pl_inv_4, drawn as four pl_inv_1 in one cell, as the real driver: the rule's own measure, the pass
+# cell's stage on its slow side, within the limit at every corner
+DRAWN_RULE = "pl_inv_4"
+
+
+@pytest.mark.parametrize("cell, corner", [pytest.param(cell, corner, marks=not_drawn(cell) + not_drawn(DRAWN_RULE),
+                                                       id=f"{cell}-{corner}")
+                                          for cell in PASS_INPUTS for corner in CORNERS])
+def test_pl_inv_4_drives_a_pass_pair_at_the_rule(results, cell, corner):
+    pin, sides = PASS_INPUTS[cell]
+    slowest = pathbench.slowest_cell(results(cell, pin, DRAWN_RULE, corner, sides))
+    print(f"{cell} {corner} {DRAWN_RULE}: pass cell at most {-100 * slowest.difference:.1f} % slower than OpenSTA")
+    assert slowest.difference >= -LIMIT
+
+
+# The rule's resistance form, both slopes at most a quarter of pl_inv_1's between 5 and 12 fF.
+# Measured so, pl_inv_4 is 2.5 to 2.9 times stronger, not 4: between 5 and 12 fF its 0.12 ns input
+# ramp sets much of the slope, as it would for four pl_inv_1 sharing that load (1.25 to 3 fF each).
+RESISTANCE_MISSES = {
+    "typ_3p30V_25C": "2.30 and 2.31 kohm against 1.51 and 1.47",
+    "slow_3p00V_125C": "3.17 and 2.89 kohm against 2.29 and 1.93",
+    "fast_3p60V_m40C": "1.79 and 1.89 kohm against 1.16 and 1.24",
+}
+
+
+@pytest.mark.parametrize("corner", [pytest.param(corner, marks=[pytest.mark.xfail(
+    strict=True, reason=f"listed miss, measured {RESISTANCE_MISSES[corner]}")] + not_drawn(DRAWN_RULE)) for corner in CORNERS])
+def test_pl_inv_4_resistance_form_of_the_rule(corner):
+    library = read(ROOT / "lib" / f"plhv_{corner}.lib")
+    single, drawn = pathbench.resistance(library, "pl_inv_1"), pathbench.resistance(library, DRAWN_RULE)
+    print(f"{corner}: pl_inv_4 pull-up {drawn['rise'] / 1e3:.2f}, pull-down {drawn['fall'] / 1e3:.2f} kohm; limit"
+          f" {single['rise'] / 4e3:.2f} and {single['fall'] / 4e3:.2f}")
+    assert drawn["rise"] <= single["rise"] / 4 and drawn["fall"] <= single["fall"] / 4
+
+
 # A pl_inv_1 chain, no pass input, as the reference for what the tables can do
 @pytest.mark.parametrize("corner, kind", [pytest.param(corner, kind, marks=marks(REFERENCE_MISSES, (corner, kind)),
                                                        id=f"{corner}-{kind.replace(' ', '_')}")

@@ -84,8 +84,9 @@ the Makefile sets.
 prints, per cell and corner, the transients, the time points and the
 core-seconds of ngspice, with the total. `BENCH_CORNERS=typ_3p30V_25C` or
 `JOBS=2` narrow it. `make all` prints the same table. The figures below come
-from `make all` on commit dd647bd with this machine's 8 cores, and the 2-core
-figure from the build stage of the 2-core CI run named further down.
+from `make all` on commit dd647bd with this machine's 8 cores. In the 2-core
+CI run named further down the same 24,572 transients took 3,752 core-seconds
+in 1,888 s.
 
 | cell | transients (three corners) | core-seconds (typ + slow + fast) |
 |---|---|---|
@@ -115,3 +116,21 @@ minutes on 8 cores and 72 on 2.
 
 ## CI stage times
 
+Measured with `.ci/run` on fresh clones with an empty HOME: on this
+machine's 8 cores at commit 3c35182, and under `taskset -c 0,1` as a 2-core
+machine at commit d244c14, which differs from it only in the layout of one
+loop in `plhv/railskew.py` and in `signoff/pending` (both 2026-12-20). The
+build is almost all characterisation, and the own tests are mostly the
+rail-skew figures of `pl_mux4_cpl_1` and the setup sweep of `pl_dfrbp_1`,
+which run one ngspice process each.
+
+| stage | 8 cores | 2 cores |
+|---|---|---|
+| install (layout environment, uv cache empty) | 25 s | 36 s |
+| unit tests | 127 s | 134 s |
+| build (GDS, LEF, extraction, Liberty, Verilog) | 593 s | 1,901 s |
+| test block (placed by script, routed) | 107 s | 78 s |
+| central gate | 55 s | 119 s |
+| whole plhv run, with the faults | 193 s | 342 s |
+| own tests (leakage re-simulation, path bench, rail skew, second opinions) | 475 s | 401 s |
+| all of `.ci/run` | 26 min | 50 min |

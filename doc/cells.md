@@ -12,12 +12,23 @@ length) and `sg13_hv_pmos` (0.40 um). The hand-written schematics are in
 | `pl_mux4_cpl_1` | Y = D[S1 S0], Y_N = !D[S1 S0], dual rail | 18 | 19.68 x 4.20 |
 | `pl_mux4_1` | Y = D[S1 S0] | 30 | 15.84 x 4.20 |
 | `pl_dfrbp_1` | Q = D at the rising CLK edge, Q_N = !Q, Q = 0 while RESET_B is low | 32 | 18.72 x 4.20 |
+| `pl_inv_4` | Y = !A | 8 | 4.32 x 4.20 |
 
 ## pl_inv_1
 
 A single inverter with Wn = 0.60 um and Wp = 1.20 um. The pMOS is twice as
 wide because the thick-oxide pMOS carries about half the saturation current
 of the nMOS per micron at 3.3 V (250 against 530 uA/um in mos_tt).
+
+## pl_inv_4
+
+The first cell of step 3, and the output stage that the drive rule for pass
+inputs (below) names: four fingers with the devices of `pl_inv_1` (Wn =
+0.60 um, Wp = 1.20 um each, 2.40 and 4.80 um in all). The nMOS and the pMOS
+strip each run VSS (or VDD), Y, VSS, Y, VSS from left to right with the
+gate between every pair of diffusions, so the supplies are shared and `Y`
+has two diffusions per zone instead of four. The layout comes from the
+column-grid generator, as for the larger cells, and is 9 sites wide.
 
 ## pl_xor2_cpl_1
 
@@ -384,14 +395,31 @@ as four `pl_inv_1` in parallel, switched by an input edge of 0.3 ns (20 to
 | `slow_3p00V_125C` | 9.15 / 7.73 | 2.29 / 1.93 | 11.34 / 9.02 | 15.18 / 17.89 |
 | `fast_3p60V_m40C` | 4.63 / 4.97 | 1.16 / 1.24 | 4.85 / 5.15 | 6.45 / 8.34 |
 
-No cell drawn today meets the rule. The output inverters of `pl_xor2_cpl_1`
-are wider than `pl_inv_1`'s nMOS (1.00 um against 0.60 um), but the restored
-nodes switch them slowly, so the XOR drives a pass pair worse than
-`pl_inv_1` does. An inverter drawn as four `pl_inv_1` (Wn = 2.4 um,
-Wp = 4.8 um) meets the rule by construction. A pair of inverters on a
-dual-rail pair, with the rails crossed, is a non-inverting buffer, so a
+The output inverters of `pl_xor2_cpl_1` are wider than `pl_inv_1`'s nMOS
+(1.00 um against 0.60 um), but the restored nodes switch them slowly, so the
+XOR drives a pass pair worse than `pl_inv_1` does. `pl_inv_4`, drawn as four
+`pl_inv_1` in one cell (Wn = 2.4 um, Wp = 4.8 um), does not meet the
+resistance form above, and four `pl_inv_1` in parallel would not either: at
+0.12 ns between 5 and 12 fF they share that load at 1.25 to 3 fF each, where
+the input ramp sets much of the slope. `python -m plhv.pathbench
+--resistance pl_inv_4` on the committed Liberty of this change gives 2.30
+and 2.31 kohm at typical, 3.17 and 2.89 at slow and 1.79 and 1.89 at fast,
+2.5 to 2.9 times below `pl_inv_1`. That miss is listed in `signoff/pending`. The
+form the rule was set by, the pass cell's stage with the driver in the path
+bench, is met by `pl_inv_4` at every corner:
+
+| pass cell behind `pl_inv_4` on each rail | `typ_3p30V_25C` | `slow_3p00V_125C` | `fast_3p60V_m40C` |
+|---|---|---|---|
+| `pl_xor2_cpl_1` | -3.8 % | -3.5 % | -4.0 % |
+| `pl_mux4_cpl_1` | -3.7 % | -4.0 % | -3.6 % |
+
+These are the lowest differences of the pass cell's stage over every case
+and path, from `tests/built/test_pathbench.py` on this change (the same
+bench as the table below, with `--driver pl_inv_4`). A pair of inverters on
+a dual-rail pair, with the rails crossed, is a non-inverting buffer, so a
 `pl_inv_4` on each rail is the cheapest way to put a qualifying stage in
-front of a pass pair.
+front of a pass pair. The test block does so between two flip-flops and the
+CPL XOR that they feed.
 
 | driver in the register bank | drives | what the rule asks |
 |---|---|---|
@@ -415,8 +443,8 @@ through each rail with the case's edges. Each cell on those paths is a stage,
 and its delay from 50 % to 50 % is compared with ngspice's between the same
 nets, as OpenSTA's delay less ngspice's over ngspice's.
 
-Stronger drivers do not exist yet, so copies of `pl_inv_1` in parallel stand
-in for them. OpenSTA sees each group as one cell of a bench-only Liberty whose
+When the rule was set no stronger driver existed, so copies of `pl_inv_1` in
+parallel stand in for them. OpenSTA sees each group as one cell of a bench-only Liberty whose
 load index and pin capacitance are multiplied by the number of copies, which
 is exact: four copies into 20 fF and one into 5 fF switch within 0.01 ps of
 each other in ngspice.
