@@ -91,19 +91,22 @@ views:
 	$(PY) -m plhv.verilog --lib $(TYPICAL) --out build/verilog $(CELLS)
 	cp $(CELLS:%=build/verilog/%.v) verilog/
 
-# Central test block: rows placed by plhv.rows between the platform's taps, then routed by
-# OpenROAD-flow-scripts with the platform in block/platform. Each run starts from an empty folder.
-TESTBLOCK := build/testblock
+# Test block of a scope's cells: rows placed by plhv.rows between the platform's taps, then routed
+# by OpenROAD-flow-scripts with the platform in block/platform. Each run starts from an empty folder.
+# The central gate judges the central scope's block, and the whole run the block of every cell.
+SCOPE ?= all
+TESTBLOCK := build/testblock/$(SCOPE)
 TESTBLOCK_RESULTS := $(TESTBLOCK)/flow/results/plhv/testblock/base
 TESTBLOCK_LEF := build/lef/plhv_site.lef $(CELLS:%=build/lef/%.lef)
 FLOW_CORES ?= 2
 OR_SEED ?= 1
 TESTBLOCK_FLOW = $(MAKE) --no-print-directory -C $(TESTBLOCK)/flow -f $(FLOW_HOME)/Makefile \
-	DESIGN_CONFIG=$(CURDIR)/block/testblock/config.mk WORK_HOME=. NUM_CORES=$(FLOW_CORES) OR_SEED=$(OR_SEED)
+	DESIGN_CONFIG=$(CURDIR)/block/testblock/config.mk TESTBLOCK_RUN=$(CURDIR)/$(TESTBLOCK) WORK_HOME=. \
+	NUM_CORES=$(FLOW_CORES) OR_SEED=$(OR_SEED)
 ELAPSED = echo "$(1): $$(( $$(date +%s) - $$start )) s"
 
 block-plan: lef
-	$(PY) -m plhv.testblock --cells signoff/plhv.all.toml --lef $(TESTBLOCK_LEF) \
+	$(PY) -m plhv.testblock --cells signoff/plhv.$(SCOPE).toml --lef $(TESTBLOCK_LEF) \
 		--verilog $(TESTBLOCK)/testblock.v --plan $(TESTBLOCK)/rows.txt
 	$(PY) -m plhv.rows place --lef $(TESTBLOCK_LEF) --plan $(TESTBLOCK)/rows.txt \
 		--tcl $(TESTBLOCK)/place.tcl --floorplan $(TESTBLOCK)/floorplan.mk
@@ -137,7 +140,7 @@ test-build: test-unit
 	@$(call STAGE,$(MAKE) --no-print-directory all,build)
 
 test-block: test-build
-	@$(call STAGE,$(MAKE) --no-print-directory block-test,test block)
+	@$(call STAGE,$(MAKE) --no-print-directory block-test SCOPE=central && $(MAKE) --no-print-directory block-test SCOPE=all,test blocks)
 
 test-central: test-block
 	@$(call STAGE,$(SIGNOFF) run signoff/plhv.toml -D scope=central --only drawn$(COMMA)models,central gate)

@@ -1,4 +1,4 @@
-"""The central test block, a netlist that uses every row cell, and its row plan: python -m plhv.testblock ..."""
+"""A test block of a scope's row cells, a netlist that uses every one of them, and its row plan: python -m plhv.testblock ..."""
 
 import argparse
 import re
@@ -109,6 +109,16 @@ def drive(netlist, pair):
     return y, y_n
 
 
+def buffer(netlist, pair):
+    """A pl_buf_2 on each rail of a select pair, as in the register bank's select trees."""
+    found = []
+    for net in pair:
+        out = netlist.wire("b")
+        netlist.add("pl_buf_2", "buf", {"A": net, "Y": out})
+        found.append(out)
+    return tuple(found)
+
+
 def register(netlist, data, clock, reset):
     """A flip-flop whose Q and Q_N make a dual rail."""
     q, q_n = netlist.wire("q"), netlist.wire("q")
@@ -128,11 +138,16 @@ def mux4_cpl(netlist, data, select):
     return y, y_n
 
 
-def build():
+def build(cells=None):
     """Inverters make the inputs' dual rails, a tree of CPL XORs takes their parity, and the static mux
-    reads the first XOR level. Two flip-flops feed a CPL XOR from Q and Q_N through a pl_inv_4 on each
-    rail, as the drive rule for pass inputs asks, and two more the selects of a CPL mux that reads the
-    first XOR level."""
+    reads the first XOR level. Two flip-flops feed a CPL XOR from Q and Q_N, and two more the selects of
+    a CPL mux that reads the first XOR level.
+
+    Where the cells include them (all but the central scope), a pl_inv_4 on each rail stands between the
+    first two flip-flops and their XOR, as the drive rule for pass inputs asks, and a pl_buf_2 on each
+    rail between the other two and the mux's selects.
+    """
+    has = (lambda cell: True) if cells is None else (lambda cell: cell in cells)
     netlist = Netlist(NAME)
     a = [dual_rail(netlist, net) for net in netlist.bus("a", 4)]
     b = [dual_rail(netlist, net) for net in netlist.bus("b", 4)]
@@ -147,12 +162,16 @@ def build():
     netlist.output("mux", mux4(netlist, [y for y, _ in first], select))
 
     clock, reset = netlist.input("clk"), netlist.input("rst_n")
-    stored = [drive(netlist, register(netlist, net, clock, reset)) for net in netlist.bus("c", 2)]
+    stored = [register(netlist, net, clock, reset) for net in netlist.bus("c", 2)]
+    if has("pl_inv_4"):
+        stored = [drive(netlist, pair) for pair in stored]
     registered = xor2_cpl(netlist, *stored)
     netlist.output("reg_parity", registered[0])
     netlist.output("reg_parity_n", registered[1])
 
     selects = [register(netlist, net, clock, reset) for net in netlist.bus("sel", 2)]
+    if has("pl_buf_2"):
+        selects = [buffer(netlist, pair) for pair in selects]
     readback = mux4_cpl(netlist, first, selects)
     netlist.output("readback", readback[0])
     netlist.output("readback_n", readback[1])
@@ -251,7 +270,7 @@ def main(argv=None):
     try:
         cells = library_cells(args.cells)
         widths = read_widths(args.lef)
-        netlist = build()
+        netlist = build(set(cells))
 
         # A row cell of the library without a stage stops the build, so that the routed block
         # never leaves a new cell out. Every cell needs a stage above and a line in build().

@@ -26,9 +26,11 @@ def generated(widths):
     return netlist, plan
 
 
-def test_every_row_cell_of_the_library_is_used(generated):
-    netlist, plan = generated
-    cells = set(testblock.library_cells(ROOT / "signoff" / "plhv.all.toml"))
+@pytest.mark.parametrize("scope", ["all", "central"])
+def test_every_row_cell_of_the_scope_is_used(widths, scope):
+    cells = set(testblock.library_cells(ROOT / "signoff" / f"plhv.{scope}.toml"))
+    netlist = testblock.build(cells)
+    plan = testblock.plan_rows(netlist, widths)
     placed = {master for cells_of_row in plan.rows for _, master, _ in cells_of_row}
     assert netlist.masters() | {"pl_tap"} == cells
     assert placed | {"pl_tap"} == cells

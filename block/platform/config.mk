@@ -20,11 +20,12 @@ export FAST_LIB_FILES = $(PLHV_ROOT)/lib/plhv_fast_3p60V_m40C.lib
 export LIB_FILES = $(TYP_LIB_FILES)
 
 # Cells the flow asks for
-# pl_tie, pl_buf_2 and pl_fill_1 are not drawn yet. Until they are, the flow gets no tie cell (so
-# repair_tie_fanout is skipped and a netlist must hold no constant), no buffer for synthesis, port
-# buffering or repair, and no filler, so every row must be filled with cells edge to edge. The
-# floorplan's timing repair stops without a buffer (RSZ-0022), so it only removes buffers. When the
-# cells come, TIEHI_CELL_AND_PORT and TIELO_CELL_AND_PORT name pl_tie, MIN_BUF_CELL_AND_PORTS and
+# pl_tie and pl_fill_1 are not drawn yet, and pl_buf_2, drawn now, is not named here until they
+# are: without a filler every row must be filled with cells edge to edge, so the flow has no room to
+# place a buffer or a tie of its own. Until then the flow gets no tie cell (so repair_tie_fanout is
+# skipped and a netlist must hold no constant), no buffer for synthesis, port buffering or repair,
+# and the floorplan only removes buffers that are not dont_touch. When the cells come,
+# TIEHI_CELL_AND_PORT and TIELO_CELL_AND_PORT name pl_tie, MIN_BUF_CELL_AND_PORTS and
 # ABC_DRIVER_CELL name pl_buf_2, FILL_CELLS names pl_fill_1, and the first three lines here go.
 export SKIP_REPAIR_TIE_FANOUT = 1
 export DONT_BUFFER_PORTS = 1

@@ -1,6 +1,6 @@
-# Central test block: rows of every row cell placed by script between the platform's taps
+# Test block: rows of a scope's row cells placed by script between the platform's taps
 TESTBLOCK_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
-TESTBLOCK_RUN ?= $(abspath $(TESTBLOCK_DIR)/../../build/testblock)
+TESTBLOCK_RUN ?= $(abspath $(TESTBLOCK_DIR)/../../build/testblock/all)
 
 export DESIGN_NAME = testblock
 export DESIGN_NICKNAME = testblock
@@ -16,6 +16,8 @@ include $(TESTBLOCK_RUN)/floorplan.mk
 # Our rows replace the placer: the platform's taps first, then every cell locked in its place
 export TAPCELL_TCL = $(TESTBLOCK_DIR)/rows.tcl
 export TESTBLOCK_PLACEMENT = $(TESTBLOCK_RUN)/place.tcl
+export PRE_FLOORPLAN_TCL = $(TESTBLOCK_DIR)/keep.tcl
+export POST_FLOORPLAN_TCL = $(TESTBLOCK_DIR)/release.tcl
 export POST_PDN_TCL = $(TESTBLOCK_DIR)/dont_touch.tcl
 
 # Repairs need a buffer or a diode, and plhv has neither yet

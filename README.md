@@ -19,7 +19,7 @@ On a fresh machine these two commands do all the set-up themselves:
 |---|---|
 | `make` | installs the layout environment on first use, then builds every view of every cell that exists (GDS, LEF, extracted netlists, Liberty at three corners, Verilog) |
 | `make test` | unit tests, the build, the routed test block, the central gate, the whole sign-off run and our own tests on the built views; CI calls it from `.ci/run` |
-| `make block-test` | places the central test block by script, routes it with OpenROAD-flow-scripts and writes `build/testblock/6_final.odb` and `.gds`, which sign-off's routed check reads (`doc/block-flow.md`) |
+| `make block-test` | places a test block by script, routes it with OpenROAD-flow-scripts and writes `build/testblock/SCOPE/6_final.odb` and `.gds`, which sign-off's routed check reads; `SCOPE=central` for the central gate's block, `all` (the default) for the whole run's (`doc/block-flow.md`) |
 
 `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/`
 and `verilog/` for committing. `make bench-char` prints the characterisation
@@ -63,7 +63,7 @@ the Makefile sets.
 | `plhv/layout/` | gdsfactory sources, one module per cell, `row.py` for the row template and `grid.py`, the placer and router of the larger cells |
 | `plhv/lef.py` | the LEF writer |
 | `plhv/pinaccess.py` | the pin access check of the row cells (pin rule and OpenROAD) |
-| `plhv/rows.py`, `plhv/testblock.py` | rows of cells between the tap columns and their checks, and the central test block's netlist and row plan |
+| `plhv/rows.py`, `plhv/testblock.py` | rows of cells between the tap columns and their checks, and the test blocks' netlists and row plans |
 | `block/` | the OpenROAD platform (`block/platform/`) and the test block's flow settings (`block/testblock/`) |
 | `plhv/char/` | the characteriser and Liberty writer |
 | `plhv/verilog.py` | Verilog models with specify delays from the typical Liberty |

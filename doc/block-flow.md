@@ -28,24 +28,33 @@ datatype 25, because the platform names the kit platform's layer map. The
 flow looks for a map only in its own platforms folder, so `GDS_LAYER_MAP`
 must stay in `config.mk`.
 
-`pl_tie`, `pl_buf_2` and `pl_fill_1` are not drawn yet. Until they are, the
-platform skips the tie fan-out repair, port buffering and the floorplan's
-timing repair, and sets no filler, so a netlist must hold no constant and
-every row must be filled edge to edge. A gap of two sites or more between
-cells breaks TGO.e or NW.b (`doc/row-template.md`). `config.mk` says which
-settings change when the cells come.
+`pl_tie` and `pl_fill_1` are not drawn yet, and the platform does not name
+`pl_buf_2` as its buffer until a filler leaves the flow room to place one.
+Until then the platform skips the tie fan-out repair, port buffering and the
+floorplan's timing repair, and sets no filler, so a netlist must hold no
+constant and every row must be filled edge to edge. A gap of two sites or
+more between cells breaks TGO.e or NW.b (`doc/row-template.md`). `config.mk`
+says which settings change when the cells come.
 
-## Central test block
+## Test blocks
 
-The test block proves the row cells in a routed layout, and the taps' well
-ties with them. `python -m plhv.testblock` writes its structural netlist and
-a row plan from the cell list in `signoff/plhv.all.toml`. Inverters make the
+A test block proves the row cells in a routed layout, and the taps' well
+ties with them. There are two, one of the central scope's cells
+(`signoff/plhv.central.toml`), which the central gate judges, and one of
+every cell (`signoff/plhv.all.toml`), which the whole run judges; `make
+block-test SCOPE=central` and `SCOPE=all` (the default) build them in
+`build/testblock/central` and `build/testblock/all`. `python -m
+plhv.testblock` writes a block's structural netlist and row plan from the
+scope's cell list. Inverters make the
 dual rails of the inputs `a0` to `a3` and `b0` to `b3`, four
 `pl_xor2_cpl_1` take `a ^ b` bit by bit, a tree of three more gives `parity`
 and `parity_n`, and `pl_mux4_1` selects one of the first XOR level's outputs
 with `s0` and `s1`. Every row cell of the library needs a stage in
 `plhv/testblock.py`, and a listed cell without one stops the build, so a new
-cell (`pl_mux4_cpl_1`, `pl_dfrbp_1`) is added with its stage.
+cell (`pl_mux4_cpl_1`, `pl_dfrbp_1`) is added with its stage. In the block of
+every cell, a `pl_inv_4` on each rail stands between two flip-flops and the
+CPL XOR that they feed, and a `pl_buf_2` on each rail between two more and
+the CPL mux's selects.
 
 There is no filler, so the rows are placed by script rather than by the flow.
 The plan fills each stretch between two tap columns exactly, in netlist order.
@@ -58,16 +67,20 @@ check` then reads the placed DEF and fails on a row that does not close, a
 cell off the site grid or off a row, a master without LEF, and a cell farther
 than the tap distance from a tap in its row.
 
-The flow's other steps run as usual on the locked cells. Because there is no
-buffer yet, `block/testblock/no_buffer.tcl` replaces `repair_design` and
-`clock_tree_synthesis`, which stop without one, by a warning. The block has no
-clock net, every cell is `dont_touch` after the power grid, and timing repair,
-antenna repair (no diode cell) and filling are off.
+The flow's other steps run as usual on the locked cells. The floorplan's
+timing repair would remove `pl_buf_2` as a buffer, so `keep.tcl` marks every
+instance `dont_touch` before it and `release.tcl` lifts the mark after it,
+because the power grid's `global_connect` skips a `dont_touch` instance;
+`dont_touch.tcl` marks them again after the grid. Because the platform names
+no buffer yet, `block/testblock/no_buffer.tcl` replaces `repair_design` and
+`clock_tree_synthesis`, which stop without one, by a warning. The block's SDC
+times only a virtual clock, and timing repair, antenna repair (no diode cell)
+and filling are off.
 
 | command | what it does |
 |---|---|
-| `make block-floorplan` | netlist and plan, the flow to its power grid in an empty `build/testblock/flow`, then `check_floorplan.tcl` and the rows check |
-| `make block-test` | the above, then routing and the merged GDS, copied with the final database to `build/testblock/6_final.odb` and `6_final.gds` |
+| `make block-floorplan` | netlist and plan, the flow to its power grid in an empty `build/testblock/SCOPE/flow`, then `check_floorplan.tcl` and the rows check |
+| `make block-test` | the above, then routing and the merged GDS, copied with the final database to `build/testblock/SCOPE/6_final.odb` and `6_final.gds` |
 
 `signoff/plhv.toml` names these two files under `[routed]`, so every
 `signoff run` judges the block's DRC and LVS and that it holds every row cell

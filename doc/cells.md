@@ -13,6 +13,7 @@ length) and `sg13_hv_pmos` (0.40 um). The hand-written schematics are in
 | `pl_mux4_1` | Y = D[S1 S0] | 30 | 15.84 x 4.20 |
 | `pl_dfrbp_1` | Q = D at the rising CLK edge, Q_N = !Q, Q = 0 while RESET_B is low | 32 | 18.72 x 4.20 |
 | `pl_inv_4` | Y = !A | 8 | 4.32 x 4.20 |
+| `pl_buf_2` | Y = A | 6 | 3.36 x 4.20 |
 
 ## pl_inv_1
 
@@ -29,6 +30,20 @@ strip each run VSS (or VDD), Y, VSS, Y, VSS from left to right with the
 gate between every pair of diffusions, so the supplies are shared and `Y`
 has two diffusions per zone instead of four. The layout comes from the
 column-grid generator, as for the larger cells, and is 9 sites wide.
+
+## pl_buf_2
+
+The select trees' buffer: an input stage with the devices of `pl_inv_1`
+drives an internal node `X`, and an output stage of two such fingers drives
+`Y`, so the output is as strong as two `pl_inv_1` in parallel while the
+input loads a driver like one. The architecture counted four devices, one
+pair per stage. With the output stage at twice `pl_inv_1`'s width, its pMOS
+of 2.40 um does not fit the pMOS zone as one finger (at most about 1.40
+um), so the output stage has two fingers and the cell six devices. Each
+strip runs `X`, `A`, the supply, `X`, `Y`, `X`, the supply, so both stages
+share the middle supply diffusion. The cell is 7 sites wide. It drives gates
+(the select pairs of the CPL muxes), not pass inputs; the drive rule below
+says where it may not stand.
 
 ## pl_xor2_cpl_1
 
@@ -419,7 +434,8 @@ bench as the table below, with `--driver pl_inv_4`). A pair of inverters on
 a dual-rail pair, with the rails crossed, is a non-inverting buffer, so a
 `pl_inv_4` on each rail is the cheapest way to put a qualifying stage in
 front of a pass pair. The test block does so between two flip-flops and the
-CPL XOR that they feed.
+CPL XOR that they feed, and puts a `pl_buf_2` on each rail of the select
+pairs that two more flip-flops drive into the CPL mux.
 
 | driver in the register bank | drives | what the rule asks |
 |---|---|---|
