@@ -336,4 +336,23 @@ Cases found in use
      - ``tests/built/test_pathbench.py``: ``pl_inv_4`` driving
        ``pl_xor2_cpl_1`` and ``pl_mux4_cpl_1`` (-3.5 to -4.0%), and its
        resistance form as a strict expected failure.
+   * - U9
+     - With ``pl_inv_4`` in the test block, the central gate's routed check
+       failed: its scope lists only the central cells, and the block held a
+       cell outside it (CI on commit 94a04f3).
+     - medium
+     - A test block per scope: the central gate judges the block of the
+       central cells, the whole run the block of every cell
+       (``build/testblock/$scope`` in ``[routed]``).
+     - ``.ci/run``: the central gate and the whole run each pass ``routed``;
+       ``tests/test_testblock.py`` builds both scopes' netlists.
+   * - U10
+     - The floorplan step's timing repair removed the four ``pl_buf_2`` of
+       the test block as buffers (RSZ-0026), and the tap step then failed on
+       a missing instance.
+     - medium
+     - ``block/testblock/keep.tcl`` marks every instance ``dont_touch`` for
+       the floorplan and ``release.tcl`` lifts it before the power grid.
+     - ``make block-test``, whose floorplan log reports 0 buffers removed,
+       and the whole run's ``routed`` check.
 

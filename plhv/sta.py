@@ -135,16 +135,17 @@ def stages_of(text):
     return found
 
 
-def paths_of(text, source="OpenSTA output"):
-    """The arrival at y of each reported path, which must run from a through u_complement and u_xor/A_N."""
+def arrivals_of(text, source, start, start_pattern):
+    """Per edge of y, the data arrival of the reported path, which must start at the named pin or port
+    (start_pattern, a regular expression for its report line) and pass u_xor/A_N."""
     said = [match.group(0).strip() for match in COMPLAINT.finditer(text)]
     if said:
         raise StaError(f"{source}: OpenSTA complained: {said[0]}")
     reports = re.split(r"^PATH (rise|fall)$", text, flags=re.M)[1:]
     found = {}
     for edge, report in zip(reports[::2], reports[1::2]):
-        if not re.search(r"^\s.*\bu_complement/Y\b", report, re.M) or not re.search(r"^\s.*\bu_xor/A_N\b", report, re.M):
-            raise StaError(f"{source}: no path from a through u_xor/A_N to y {edge}")
+        if not re.search(start_pattern, report, re.M) or not re.search(r"^\s.*\bu_xor/A_N\b", report, re.M):
+            raise StaError(f"{source}: no path from {start} through u_xor/A_N to y {edge}")
         arrival = ARRIVAL.findall(report)
         if len(arrival) != 1:
             raise StaError(f"{source}: no data arrival time for y {edge}")
@@ -154,29 +155,57 @@ def paths_of(text, source="OpenSTA output"):
     return found
 
 
+def paths_of(text, source="OpenSTA output"):
+    """The arrival at y of each reported path, which must run from a through u_complement and u_xor/A_N."""
+    return arrivals_of(text, source, "a", r"^\s.*\bu_complement/Y\b")
+
+
 def spice_paths(corner, folder, slew, load, extracted=ROOT / "build" / "extracted"):
     """ngspice's delay from a rising to each edge of y on the extracted netlists, in seconds."""
     return spice_stages(corner, folder, slew, load, extracted)[0]
 
 
+def extracted_cell(extracted, cell):
+    """The extracted netlist of a cell and its ports, upper case."""
+    path = Path(extracted) / f"{cell}.spice"
+    if not path.is_file():
+        raise StaError(f"{path}: no extracted netlist (run make extract)")
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", re.sub(r"\n\+", " ", path.read_text()), re.M | re.I)
+    if not match:
+        raise StaError(f"{path}: no .subckt {cell}")
+    return path.resolve(), [word.upper() for word in match.group(1).split() if "=" not in word]
+
+
+def instance(cells, name, cell, nodes):
+    """An instance line of an extracted cell, its ports in the netlist's order."""
+    path, ports = cells[cell]
+    if set(ports) != set(nodes):
+        raise StaError(f"{path}: ports {' '.join(ports)}, expected {' '.join(sorted(nodes))}")
+    return f"{name} {' '.join(nodes[port] for port in ports)} {cell}"
+
+
+def run_edges(lines, folder, kinds):
+    """Run a deck that echoes 'KIND EDGE seconds' for each kind and edge of y; {kind: {edge: seconds}}."""
+    try:
+        status, text, _ = spice.run("\n".join(lines), folder)
+    except spice.SpiceError as error:
+        raise StaError(str(error)) from None
+    found = {kind: {} for kind in kinds}
+    for edge in EDGES:
+        for kind, values in found.items():
+            match = re.search(rf"^{kind} {edge} (\S+)$", text, re.M)
+            try:
+                values[edge] = float(match.group(1)) if match else None
+            except ValueError:
+                values[edge] = None
+            if values[edge] is None or not values[edge] > 0:
+                raise StaError(f"{Path(folder) / 'deck.out'}: no {kind.lower()} delay for y {edge} (ngspice exit {status})")
+    return found
+
+
 def spice_stages(corner, folder, slew, load, extracted=ROOT / "build" / "extracted"):
     """ngspice's delays from a rising to y and to a_complement, per edge of y, in seconds."""
-    cells = {}
-    for cell in ("pl_inv_1", "pl_xor2_cpl_1"):
-        path = Path(extracted) / f"{cell}.spice"
-        if not path.is_file():
-            raise StaError(f"{path}: no extracted netlist (run make extract)")
-        match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", re.sub(r"\n\+", " ", path.read_text()), re.M | re.I)
-        if not match:
-            raise StaError(f"{path}: no .subckt {cell}")
-        cells[cell] = (path.resolve(), [word.upper() for word in match.group(1).split() if "=" not in word])
-
-    def instance(name, cell, nodes):
-        path, ports = cells[cell]
-        if set(ports) != set(nodes):
-            raise StaError(f"{path}: ports {' '.join(ports)}, expected {' '.join(sorted(nodes))}")
-        return f"{name} {' '.join(nodes[port] for port in ports)} {cell}"
-
+    cells = {cell: extracted_cell(extracted, cell) for cell in ("pl_inv_1", "pl_xor2_cpl_1")}
     vdd, ramp, start = corner.vdd, slew / 0.6, 0.5e-9
     stop = start + ramp + 3e-9
     lines = [
@@ -184,10 +213,10 @@ def spice_stages(corner, folder, slew, load, extracted=ROOT / "build" / "extract
         f".lib {spice.models()} {corner.section}",
         f".temp {corner.temp:g}",
         *(f".include {path}" for path, _ in cells.values()),
-        instance("xtrue", "pl_inv_1", {"A": "a_b", "Y": "a_true", "VDD": "vdd", "VSS": "vss"}),
-        instance("xcomplement", "pl_inv_1", {"A": "a", "Y": "a_complement", "VDD": "vdd", "VSS": "vss"}),
-        instance("xxor", "pl_xor2_cpl_1", {"A": "a_true", "A_N": "a_complement", "B": "b", "B_N": "b_n",
-                                           "Y": "y", "Y_N": "y_n", "VDD": "vdd", "VSS": "vss"}),
+        instance(cells, "xtrue", "pl_inv_1", {"A": "a_b", "Y": "a_true", "VDD": "vdd", "VSS": "vss"}),
+        instance(cells, "xcomplement", "pl_inv_1", {"A": "a", "Y": "a_complement", "VDD": "vdd", "VSS": "vss"}),
+        instance(cells, "xxor", "pl_xor2_cpl_1", {"A": "a_true", "A_N": "a_complement", "B": "b", "B_N": "b_n",
+                                                  "Y": "y", "Y_N": "y_n", "VDD": "vdd", "VSS": "vss"}),
         f"vvdd vdd 0 {vdd:g}",
         "vvss vss 0 0",
         f"va a 0 pwl(0 0 {start:g} 0 {start + ramp:.6g} {vdd:g})",
@@ -214,20 +243,7 @@ def spice_stages(corner, folder, slew, load, extracted=ROOT / "build" / "extract
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
-    try:
-        status, text, _ = spice.run("\n".join(lines), folder)
-    except spice.SpiceError as error:
-        raise StaError(str(error)) from None
-    found = {"PATH": {}, "STAGE": {}}
-    for edge in EDGES:
-        for kind, values in found.items():
-            match = re.search(rf"^{kind} {edge} (\S+)$", text, re.M)
-            try:
-                values[edge] = float(match.group(1)) if match else None
-            except ValueError:
-                values[edge] = None
-            if values[edge] is None or not values[edge] > 0:
-                raise StaError(f"{Path(folder) / 'deck.out'}: no {kind.lower()} delay for y {edge} (ngspice exit {status})")
+    found = run_edges(lines, folder, ("PATH", "STAGE"))
     return found["PATH"], found["STAGE"]
 
 
@@ -303,35 +319,14 @@ def sta_lagging(liberty, folder, slew, load, lag=LAG):
 
 def lagging_of(text, lag, source="OpenSTA output"):
     """Arrival at y less the lag of a_n, per edge of y; each path must start at a_n and pass u_xor/A_N."""
-    said = [match.group(0).strip() for match in COMPLAINT.finditer(text)]
-    if said:
-        raise StaError(f"{source}: OpenSTA complained: {said[0]}")
-    reports = re.split(r"^PATH (rise|fall)$", text, flags=re.M)[1:]
-    found = {}
-    for edge, report in zip(reports[::2], reports[1::2]):
-        if not re.search(r"^\s.*\ba_n \(in\)", report, re.M) or not re.search(r"^\s.*\bu_xor/A_N\b", report, re.M):
-            raise StaError(f"{source}: no path from a_n through u_xor/A_N to y {edge}")
-        arrival = ARRIVAL.findall(report)
-        if len(arrival) != 1:
-            raise StaError(f"{source}: no data arrival time for y {edge}")
-        found[edge] = float(arrival[0]) * 1e-9 - lag
-    if set(found) != set(EDGES):
-        raise StaError(f"{source}: OpenSTA reported {len(found)} of {len(EDGES)} paths")
-    return found
+    found = arrivals_of(text, source, "a_n", r"^\s.*\ba_n \(in\)")
+    return {edge: arrival - lag for edge, arrival in found.items()}
 
 
 def spice_lagging(corner, folder, slew, load, lag=LAG, extracted=ROOT / "build" / "extracted"):
     """ngspice's delay from a_n crossing 50 %, lag after a, to each edge of y, in seconds."""
-    path = Path(extracted) / "pl_xor2_cpl_1.spice"
-    if not path.is_file():
-        raise StaError(f"{path}: no extracted netlist (run make extract)")
-    match = re.search(r"^\.subckt\s+pl_xor2_cpl_1\s+(.*)$", re.sub(r"\n\+", " ", path.read_text()), re.M | re.I)
-    if not match:
-        raise StaError(f"{path}: no .subckt pl_xor2_cpl_1")
-    ports = [word.upper() for word in match.group(1).split() if "=" not in word]
+    cells = {"pl_xor2_cpl_1": extracted_cell(extracted, "pl_xor2_cpl_1")}
     nodes = {"A": "a", "A_N": "a_n", "B": "b", "B_N": "b_n", "Y": "y", "Y_N": "y_n", "VDD": "vdd", "VSS": "vss"}
-    if set(ports) != set(nodes):
-        raise StaError(f"{path}: ports {' '.join(ports)}, expected {' '.join(sorted(nodes))}")
     vdd, ramp, start = corner.vdd, slew / 0.6, 0.5e-9
     late = start + lag
     stop = late + ramp + 3e-9
@@ -339,8 +334,8 @@ def spice_lagging(corner, folder, slew, load, lag=LAG, extracted=ROOT / "build" 
         f"* lagging complement rail at {corner.name}",
         f".lib {spice.models()} {corner.section}",
         f".temp {corner.temp:g}",
-        f".include {path.resolve()}",
-        f"xxor {' '.join(nodes[port] for port in ports)} pl_xor2_cpl_1",
+        f".include {cells['pl_xor2_cpl_1'][0]}",
+        instance(cells, "xxor", "pl_xor2_cpl_1", nodes),
         f"vvdd vdd 0 {vdd:g}",
         "vvss vss 0 0",
         f"va a 0 pwl(0 0 {start:g} 0 {start + ramp:.6g} {vdd:g})",
@@ -364,20 +359,7 @@ def spice_lagging(corner, folder, slew, load, lag=LAG, extracted=ROOT / "build" 
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
-    try:
-        status, text, _ = spice.run("\n".join(lines), folder)
-    except spice.SpiceError as error:
-        raise StaError(str(error)) from None
-    found = {}
-    for edge in EDGES:
-        match = re.search(rf"^PATH {edge} (\S+)$", text, re.M)
-        try:
-            found[edge] = float(match.group(1)) if match else None
-        except ValueError:
-            found[edge] = None
-        if found[edge] is None or not found[edge] > 0:
-            raise StaError(f"{Path(folder) / 'deck.out'}: no path delay for y {edge} (ngspice exit {status})")
-    return found
+    return run_edges(lines, folder, ("PATH",))["PATH"]
 
 
 def lagging_rail(corner_name, folder, liberty=None, lag=LAG):

@@ -121,13 +121,18 @@ def test_stage_within_limit(results, cell, corner, kind):
     assert pathbench.within(stage)
 
 
-# and the pass cell is never more than the limit slower than OpenSTA takes it to be
-@pytest.mark.parametrize("cell, corner", [pytest.param(cell, corner, marks=not_drawn(cell), id=f"{cell}-{corner}")
-                                          for cell in PASS_INPUTS for corner in CORNERS])
-def test_pass_cell_not_slower_than_sta(results, cell, corner):
+# and the pass cell is never more than the limit slower than OpenSTA takes it to be, behind the
+# four-copy stand-in and behind pl_inv_4, drawn as those four in one cell: the rule's own measure
+DRAWN_RULE = "pl_inv_4"
+
+
+@pytest.mark.parametrize("cell, corner, driver", [
+    pytest.param(cell, corner, driver, marks=not_drawn(cell) + not_drawn(driver.split(":")[0]), id=f"{cell}-{corner}-{driver}")
+    for cell in PASS_INPUTS for corner in CORNERS for driver in (RULE, DRAWN_RULE)])
+def test_pass_cell_not_slower_than_sta(results, cell, corner, driver):
     pin, sides = PASS_INPUTS[cell]
-    slowest = pathbench.slowest_cell(results(cell, pin, RULE, corner, sides))
-    print(f"{cell} {corner} {RULE}: pass cell at most {-100 * slowest.difference:.1f} % slower than OpenSTA")
+    slowest = pathbench.slowest_cell(results(cell, pin, driver, corner, sides))
+    print(f"{cell} {corner} {driver}: pass cell at most {-100 * slowest.difference:.1f} % slower than OpenSTA")
     assert slowest.difference >= -LIMIT
 
 
@@ -139,21 +144,6 @@ def test_driver_below_rule_misses(results, cell, corner, driver):
     slowest = pathbench.slowest_cell(results(cell, pin, driver, corner, sides))
     print(f"{cell} {corner} {driver}: pass cell {-100 * slowest.difference:.1f} % slower than OpenSTA")
     assert slowest.difference < -LIMIT
-
-
-# pl_inv_4, drawn as four pl_inv_1 in one cell, as the real driver: the rule's own measure, the pass
-# cell's stage on its slow side, within the limit at every corner
-DRAWN_RULE = "pl_inv_4"
-
-
-@pytest.mark.parametrize("cell, corner", [pytest.param(cell, corner, marks=not_drawn(cell) + not_drawn(DRAWN_RULE),
-                                                       id=f"{cell}-{corner}")
-                                          for cell in PASS_INPUTS for corner in CORNERS])
-def test_pl_inv_4_drives_a_pass_pair_at_the_rule(results, cell, corner):
-    pin, sides = PASS_INPUTS[cell]
-    slowest = pathbench.slowest_cell(results(cell, pin, DRAWN_RULE, corner, sides))
-    print(f"{cell} {corner} {DRAWN_RULE}: pass cell at most {-100 * slowest.difference:.1f} % slower than OpenSTA")
-    assert slowest.difference >= -LIMIT
 
 
 # The rule's resistance form, both slopes at most a quarter of pl_inv_1's between 5 and 12 fF.

@@ -84,9 +84,10 @@ the Makefile sets.
 prints, per cell and corner, the transients, the time points and the
 core-seconds of ngspice, with the total. `BENCH_CORNERS=typ_3p30V_25C` or
 `JOBS=2` narrow it. `make all` prints the same table. The figures below come
-from `make all` on commit dd647bd with this machine's 8 cores. In the 2-core
-CI run named further down the same 24,572 transients took 3,752 core-seconds
-in 1,888 s.
+from `make all` on commit dd647bd with this machine's 8 cores, and the rows
+of `pl_inv_4`, `pl_buf_2` and all eight cells from the build stage of the
+8-core CI run on commit 52ab613. In the 2-core CI run on commit d244c14 the
+first six cells' 24,572 transients took 3,752 core-seconds in 1,888 s.
 
 | cell | transients (three corners) | core-seconds (typ + slow + fast) |
 |---|---|---|
@@ -96,6 +97,9 @@ in 1,888 s.
 | `pl_mux4_cpl_1` | 10,224 | 1,057 (341 + 326 + 390) |
 | `pl_dfrbp_1` | 7,009 | 1,723 (548 + 521 + 654) |
 | all six cells | 24,572 | 3,856, in 517 s on 8 cores |
+| `pl_inv_4` | 294 | 9 (3 + 3 + 3) |
+| `pl_buf_2` | 294 | 9 (3 + 3 + 3) |
+| all eight cells | 25,160 | 4,116, in 566 s on 8 cores |
 
 The first characteriser took 3,002 core-seconds (process CPU) for the first
 four cells on this machine; the same four now take 1,077 of ngspice.
@@ -116,21 +120,22 @@ minutes on 8 cores and 72 on 2.
 
 ## CI stage times
 
-Measured with `.ci/run` on fresh clones with an empty HOME: on this
-machine's 8 cores at commit 3c35182, and under `taskset -c 0,1` as a 2-core
-machine at commit d244c14, which differs from it only in the layout of one
-loop in `plhv/railskew.py` and in `signoff/pending` (both 2026-12-20). The
-build is almost all characterisation, and the own tests are mostly the
-rail-skew figures of `pl_mux4_cpl_1` and the setup sweep of `pl_dfrbp_1`,
-which run one ngspice process each.
+Measured with `.ci/run` on fresh clones with an empty HOME, on this
+machine's 8 cores at commit 52ab613, and under `taskset -c 0,1` as a 2-core
+machine at commit d244c14, which had six cells and one test block
+(2026-12-20). The build is almost all
+characterisation, and the own tests are mostly the rail-skew figures of
+`pl_mux4_cpl_1`, the setup sweep of `pl_dfrbp_1` and the path bench. The
+test blocks are two flows, the central scope's block and the block of every
+cell.
 
 | stage | 8 cores | 2 cores |
 |---|---|---|
-| install (layout environment, uv cache empty) | 25 s | 36 s |
-| unit tests | 127 s | 134 s |
-| build (GDS, LEF, extraction, Liberty, Verilog) | 593 s | 1,901 s |
-| test block (placed by script, routed) | 107 s | 78 s |
-| central gate | 55 s | 119 s |
-| whole plhv run, with the faults | 193 s | 342 s |
-| own tests (leakage re-simulation, path bench, rail skew, second opinions) | 475 s | 401 s |
-| all of `.ci/run` | 26 min | 50 min |
+| install (layout environment, uv cache empty) | 23 s | 36 s |
+| unit tests | 138 s | 134 s |
+| build (GDS, LEF, extraction, Liberty, Verilog) | 579 s | 1,901 s |
+| test blocks (placed by script, routed) | 260 s | 78 s (one block) |
+| central gate | 57 s | 119 s |
+| whole plhv run, with the faults | 233 s | 342 s |
+| own tests (leakage re-simulation, path bench, rail skew, second opinions) | 584 s | 401 s |
+| all of `.ci/run` | 31 min | 50 min |
