@@ -1,12 +1,14 @@
 """The committed rail-skew figures on the extracted netlist, and one point of the bench from a deck of its own."""
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from plhv import railskew, spice
 from plhv.char.corners import corners
+from plhv.char.sim import cores
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = "pl_xor2_cpl_1"
@@ -18,12 +20,36 @@ def figures(cell=CELL):
     return railskew.read_figures(ROOT / railskew.FIGURES)[cell]
 
 
-@pytest.mark.parametrize("cell, corner", [(cell, corner) for cell in sorted(railskew.read_figures(ROOT / railskew.FIGURES))
-                                          for corner in sorted(figures(cell))])
-def test_figure_holds_and_the_next_step_fails(tmp_path, cell, corner):
+CASES = [(cell, corner) for cell in sorted(railskew.read_figures(ROOT / railskew.FIGURES)) for corner in sorted(figures(cell))]
+
+
+def skews_of(cell, corner):
     lagging, leading = figures(cell)[corner]
-    skews = sorted({0, int(lagging), -int(leading), int(lagging) + STEP, -int(leading) - STEP})
-    judged = railskew.measure(cell, corner, skews=skews, folder=tmp_path)
+    return sorted({0, int(lagging), -int(leading), int(lagging) + STEP, -int(leading) - STEP})
+
+
+@pytest.fixture(scope="module")
+def benches(tmp_path_factory):
+    """Every case's bench, one ngspice process each, as many at once as there are cores."""
+    folder = tmp_path_factory.mktemp("railskew")
+
+    def bench(case):
+        cell, corner = case
+        try:
+            return railskew.measure(cell, corner, skews=skews_of(cell, corner), folder=folder / cell / corner)
+        except railskew.SkewError as error:
+            return error
+
+    with ThreadPoolExecutor(max_workers=max(1, min(len(CASES), cores()))) as pool:
+        return dict(zip(CASES, pool.map(bench, CASES)))
+
+
+@pytest.mark.parametrize("cell, corner", CASES)
+def test_figure_holds_and_the_next_step_fails(benches, cell, corner):
+    lagging, leading = figures(cell)[corner]
+    judged = benches[(cell, corner)]
+    if isinstance(judged, Exception):
+        raise judged
     found = {side: railskew.figure(judged, side) for side in (+1, -1)}
     for side, figure in ((+1, lagging), (-1, leading)):
         passed, failed = found[side]

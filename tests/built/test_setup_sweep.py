@@ -1,6 +1,7 @@
 """Second opinion on a setup constraint of pl_dfrbp_1: a plain sweep of the D-to-CLK offset."""
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -8,6 +9,7 @@ import pytest
 from plhv import spice
 from plhv.char.corners import corners
 from plhv.char.libparse import read
+from plhv.char.sim import cores
 
 ROOT = Path(__file__).resolve().parents[2]
 TYPICAL = ROOT / "lib" / "plhv_typ_3p30V_25C.lib"
@@ -85,8 +87,12 @@ def smallest_passing(output, offsets, vdd, rising):
     return None, passing
 
 
-@pytest.mark.parametrize("table, rising", [("rise_constraint", True), ("fall_constraint", False)])
-def test_setup_against_a_plain_sweep(tmp_path, table, rising):
+TABLES = [("rise_constraint", True), ("fall_constraint", False)]
+
+
+@pytest.fixture(scope="module")
+def sweeps(tmp_path_factory):
+    """Each table's Liberty value, offsets and sweep output; the two decks run side by side."""
     if not NETLIST.is_file():
         pytest.fail(f"{NETLIST} is missing; run make first")
     corner = corners(ROOT / "signoff" / "plhv.limits.toml")["typ_3p30V_25C"]
@@ -94,12 +100,25 @@ def test_setup_against_a_plain_sweep(tmp_path, table, rising):
     cell = library.one("cell", "pl_dfrbp_1")
     setup = [group for group in cell.one("pin", "D").all("timing") if group.attributes["timing_type"] == "setup_rising"]
     assert len(setup) == 1
-    liberty = setup[0].one(table).values()[ROW][COLUMN] * 1e-9
     template = library.one("lu_table_template", "constraint_7x7")
     slews = [float(value) * 1e-9 for value in template.complex["index_1"][0][0].split(",")]
+    folder = tmp_path_factory.mktemp("setup")
 
-    offsets = [liberty + (step - SPAN // 2) * STEP for step in range(SPAN + 1)]
-    status, output, _ = spice.run(sweep_deck(corner, slews[ROW], slews[COLUMN], offsets, rising), tmp_path)
+    def sweep(case):
+        table, rising = case
+        liberty = setup[0].one(table).values()[ROW][COLUMN] * 1e-9
+        offsets = [liberty + (step - SPAN // 2) * STEP for step in range(SPAN + 1)]
+        status, output, _ = spice.run(sweep_deck(corner, slews[ROW], slews[COLUMN], offsets, rising), folder / table)
+        return liberty, offsets, status, output
+
+    with ThreadPoolExecutor(max_workers=max(1, min(len(TABLES), cores()))) as pool:
+        return corner, dict(zip(TABLES, pool.map(sweep, TABLES)))
+
+
+@pytest.mark.parametrize("table, rising", TABLES)
+def test_setup_against_a_plain_sweep(sweeps, table, rising):
+    corner, found_by_table = sweeps
+    liberty, offsets, status, output = found_by_table[(table, rising)]
     assert status == 0, output[-2000:]
     found, passing = smallest_passing(output, offsets, corner.vdd, rising)
     assert found is not None and not all(passing), (liberty, passing)
