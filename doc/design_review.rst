@@ -132,7 +132,9 @@ Findings of the first review
      - None yet that keeps every check. README records the measured time on
        each machine, and a run over 60 minutes goes into ``signoff/pending``.
      - ``.ci/run`` under ``taskset -c 0,1`` on a fresh clone, recorded in
-       README's stage table: 50 minutes at commit d244c14.
+       README's stage table: 50 minutes at commit d244c14 and 66 minutes at
+       commit 1a5b5de, with two cells and a test block more
+       (``plan:review:12``).
 
 Findings of the review of the revision
 --------------------------------------
@@ -168,7 +170,8 @@ Findings of the review of the revision
        ``signoff/pending``; a run past the hard stop is cut in cost, never in
        corners, cells or grid points.
      - ``.ci/run`` under ``taskset -c 0,1``, recorded in README: 50 minutes
-       at commit d244c14, so no row is needed now.
+       at commit d244c14 and 66 minutes at commit 1a5b5de, which stands in
+       ``signoff/pending`` as ``plan:review:12``.
    * - 15
      - Two of three ways to characterise pass inputs cannot pass both the path
        bench and sign-off, and the bench left out the fast corner.

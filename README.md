@@ -122,20 +122,26 @@ minutes on 8 cores and 72 on 2.
 
 Measured with `.ci/run` on fresh clones with an empty HOME, on this
 machine's 8 cores at commit 52ab613, and under `taskset -c 0,1` as a 2-core
-machine at commit d244c14, which had six cells and one test block
-(2026-12-20). The build is almost all
-characterisation, and the own tests are mostly the rail-skew figures of
-`pl_mux4_cpl_1`, the setup sweep of `pl_dfrbp_1` and the path bench. The
-test blocks are two flows, the central scope's block and the block of every
-cell.
+machine at commit 1a5b5de, which differs from it in two own tests that run
+their decks side by side, in one module's structure and in documents
+(2026-12-20). The build is almost all characterisation, and the own tests are
+mostly the rail-skew figures of `pl_mux4_cpl_1`, the setup sweep of
+`pl_dfrbp_1` and the path bench. The test blocks are two flows, the central
+scope's block and the block of every cell.
 
 | stage | 8 cores | 2 cores |
 |---|---|---|
-| install (layout environment, uv cache empty) | 23 s | 36 s |
-| unit tests | 138 s | 134 s |
-| build (GDS, LEF, extraction, Liberty, Verilog) | 579 s | 1,901 s |
-| test blocks (placed by script, routed) | 260 s | 78 s (one block) |
-| central gate | 57 s | 119 s |
-| whole plhv run, with the faults | 233 s | 342 s |
-| own tests (leakage re-simulation, path bench, rail skew, second opinions) | 584 s | 401 s |
-| all of `.ci/run` | 31 min | 50 min |
+| install (layout environment, uv cache empty) | 23 s | 54 s |
+| unit tests | 138 s | 202 s |
+| build (GDS, LEF, extraction, Liberty, Verilog) | 579 s | 2,339 s |
+| test blocks (placed by script, routed) | 260 s | 299 s |
+| central gate | 57 s | 222 s |
+| whole plhv run, with the faults | 233 s | 483 s |
+| own tests (leakage re-simulation, path bench, rail skew, second opinions) | 584 s | 332 s |
+| all of `.ci/run` | 31 min | 66 min |
+
+The 2-core run is over the 60 minutes that CI allows, so it stands in
+`signoff/pending`. The same machine is not steady: in the 2-core run at
+commit d244c14, two hours earlier, the first six cells' characterisation
+took 3,752 core-seconds and the whole of `.ci/run` 50 minutes; here the same
+transients took 4,582 core-seconds.
