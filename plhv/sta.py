@@ -184,8 +184,37 @@ def instance(cells, name, cell, nodes):
     return f"{name} {' '.join(nodes[port] for port in ports)} {cell}"
 
 
-def run_edges(lines, folder, kinds):
-    """Run a deck that echoes 'KIND EDGE seconds' for each kind and edge of y; {kind: {edge: seconds}}."""
+def run_edges(corner, folder, title, cells, body, stop, ramp, load, measures, kinds):
+    """Run a deck of the extracted cells with B low for y rising and high for y falling.
+
+    body holds the bench's instances and input sources, measures(edge) its measurement lines,
+    which echo 'KIND EDGE seconds' for each kind; returns {kind: {edge: seconds}}.
+    """
+    vdd = corner.vdd
+    lines = [
+        f"* {title} at {corner.name}",
+        f".lib {spice.models()} {corner.section}",
+        f".temp {corner.temp:g}",
+        *(f".include {path}" for path, _ in cells.values()),
+        *body,
+        f"vvdd vdd 0 {vdd:g}",
+        "vvss vss 0 0",
+        "vb b 0 0",
+        f"vbn b_n 0 {vdd:g}",
+        f"cy y 0 {load:g}",
+        f"cyn y_n 0 {load:g}",
+        ".options method=gear reltol=1e-4 chgtol=1e-16",
+        ".control",
+    ]
+    for edge, level in EDGES.items():
+        lines += [
+            f"alter vb dc {vdd * level:g}",
+            f"alter vbn dc {vdd * (1 - level):g}",
+            f"tran {stop / 1000:.4g} {stop:.6g} 0 {ramp / 20:.4g}",
+            *measures(edge),
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
     try:
         status, text, _ = spice.run("\n".join(lines), folder)
     except spice.SpiceError as error:
@@ -207,32 +236,17 @@ def spice_stages(corner, folder, slew, load, extracted=ROOT / "build" / "extract
     """ngspice's delays from a rising to y and to a_complement, per edge of y, in seconds."""
     cells = {cell: extracted_cell(extracted, cell) for cell in ("pl_inv_1", "pl_xor2_cpl_1")}
     vdd, ramp, start = corner.vdd, slew / 0.6, 0.5e-9
-    stop = start + ramp + 3e-9
-    lines = [
-        f"* complement path at {corner.name}",
-        f".lib {spice.models()} {corner.section}",
-        f".temp {corner.temp:g}",
-        *(f".include {path}" for path, _ in cells.values()),
+    body = [
         instance(cells, "xtrue", "pl_inv_1", {"A": "a_b", "Y": "a_true", "VDD": "vdd", "VSS": "vss"}),
         instance(cells, "xcomplement", "pl_inv_1", {"A": "a", "Y": "a_complement", "VDD": "vdd", "VSS": "vss"}),
         instance(cells, "xxor", "pl_xor2_cpl_1", {"A": "a_true", "A_N": "a_complement", "B": "b", "B_N": "b_n",
                                                   "Y": "y", "Y_N": "y_n", "VDD": "vdd", "VSS": "vss"}),
-        f"vvdd vdd 0 {vdd:g}",
-        "vvss vss 0 0",
         f"va a 0 pwl(0 0 {start:g} 0 {start + ramp:.6g} {vdd:g})",
         f"vab a_b 0 pwl(0 {vdd:g} {start:g} {vdd:g} {start + ramp:.6g} 0)",
-        "vb b 0 0",
-        f"vbn b_n 0 {vdd:g}",
-        f"cy y 0 {load:g}",
-        f"cyn y_n 0 {load:g}",
-        ".options method=gear reltol=1e-4 chgtol=1e-16",
-        ".control",
     ]
-    for edge, level in EDGES.items():
-        lines += [
-            f"alter vb dc {vdd * level:g}",
-            f"alter vbn dc {vdd * (1 - level):g}",
-            f"tran {stop / 1000:.4g} {stop:.6g} 0 {ramp / 20:.4g}",
+
+    def measures(edge):
+        return [
             f"meas tran {edge}_a when v(a)={vdd / 2:g} rise=1",
             f"meas tran {edge}_y when v(y)={vdd / 2:g} {edge}=1",
             f"meas tran {edge}_c when v(a_complement)={vdd / 2:g} fall=1",
@@ -240,10 +254,10 @@ def spice_stages(corner, folder, slew, load, extracted=ROOT / "build" / "extract
             f"let {edge}_stage = {edge}_c - {edge}_a",
             f'echo "PATH {edge} $&{edge}_delay"',
             f'echo "STAGE {edge} $&{edge}_stage"',
-            "destroy all",
         ]
-    lines += [".endc", ".end", ""]
-    found = run_edges(lines, folder, ("PATH", "STAGE"))
+
+    found = run_edges(corner, folder, "complement path", cells, body, start + ramp + 3e-9, ramp, load, measures,
+                      ("PATH", "STAGE"))
     return found["PATH"], found["STAGE"]
 
 
@@ -329,37 +343,22 @@ def spice_lagging(corner, folder, slew, load, lag=LAG, extracted=ROOT / "build" 
     nodes = {"A": "a", "A_N": "a_n", "B": "b", "B_N": "b_n", "Y": "y", "Y_N": "y_n", "VDD": "vdd", "VSS": "vss"}
     vdd, ramp, start = corner.vdd, slew / 0.6, 0.5e-9
     late = start + lag
-    stop = late + ramp + 3e-9
-    lines = [
-        f"* lagging complement rail at {corner.name}",
-        f".lib {spice.models()} {corner.section}",
-        f".temp {corner.temp:g}",
-        f".include {cells['pl_xor2_cpl_1'][0]}",
+    body = [
         instance(cells, "xxor", "pl_xor2_cpl_1", nodes),
-        f"vvdd vdd 0 {vdd:g}",
-        "vvss vss 0 0",
         f"va a 0 pwl(0 0 {start:g} 0 {start + ramp:.6g} {vdd:g})",
         f"van a_n 0 pwl(0 {vdd:g} {late:.6g} {vdd:g} {late + ramp:.6g} 0)",
-        "vb b 0 0",
-        f"vbn b_n 0 {vdd:g}",
-        f"cy y 0 {load:g}",
-        f"cyn y_n 0 {load:g}",
-        ".options method=gear reltol=1e-4 chgtol=1e-16",
-        ".control",
     ]
-    for edge, level in EDGES.items():
-        lines += [
-            f"alter vb dc {vdd * level:g}",
-            f"alter vbn dc {vdd * (1 - level):g}",
-            f"tran {stop / 1000:.4g} {stop:.6g} 0 {ramp / 20:.4g}",
+
+    def measures(edge):
+        return [
             f"meas tran {edge}_n when v(a_n)={vdd / 2:g} fall=1",
             f"meas tran {edge}_y when v(y)={vdd / 2:g} {edge}=1",
             f"let {edge}_delay = {edge}_y - {edge}_n",
             f'echo "PATH {edge} $&{edge}_delay"',
-            "destroy all",
         ]
-    lines += [".endc", ".end", ""]
-    return run_edges(lines, folder, ("PATH",))["PATH"]
+
+    return run_edges(corner, folder, "lagging complement rail", cells, body, late + ramp + 3e-9, ramp, load, measures,
+                     ("PATH",))["PATH"]
 
 
 def lagging_rail(corner_name, folder, liberty=None, lag=LAG):
