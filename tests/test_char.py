@@ -529,6 +529,18 @@ def test_candidates_near_the_slowest(delays, expected):
     assert candidates(delays, near=0.02) == expected
 
 
+@pytest.mark.parametrize("delays, expected", [
+    ([[1.0, 2.0], [1.0009, 1.9995]], [1]),     # within 0.1% at both points: one edge, the higher score kept
+    ([[1.0009, 1.9995], [1.0, 2.0]], [0]),     # the same in the other order
+    ([[1.0, 2.0], [1.0011, 1.9981]], [0, 1]),  # just past it at the first point
+    ([[1.0011, 1.9981], [1.0, 2.0]], [0, 1]),
+    ([[1.0, 2.0], [1.0009, 1.9979]], [0, 1]),  # just past it at the second point
+    ([[1.0, 2.0], [1.0, 2.0]], [0]),           # equal: the first one wins the tie
+])
+def test_candidates_leave_out_the_same_edge(delays, expected):
+    assert candidates(delays, same=0.001) == expected
+
+
 def test_candidates_refuse_bad_delays():
     with pytest.raises(CharError):
         candidates([[1.0, -1.0], [1.0, 1.0]])

@@ -42,11 +42,14 @@ def test_error_control_keeps_its_bound_when_a_retry_stretches_the_stop():
 
 
 def test_search_is_coarser_than_the_sweep():
-    def reltol(steps):
-        return float(re.search(r"reltol=(\S+)", steps.options).group(1))
+    def tolerance(steps):
+        # Truncation error is held to trtol times reltol of the charge, so their product is the step's tolerance
+        reltol = float(re.search(r"reltol=(\S+)", steps.options).group(1))
+        trtol = float(re.search(r"trtol=(\S+)", steps.options).group(1))
+        return reltol * trtol
 
     assert SEARCH.divisions * 2 < ERROR_CONTROL.divisions
-    assert reltol(SEARCH) >= 10 * reltol(ERROR_CONTROL)
+    assert tolerance(SEARCH) >= 10 * tolerance(ERROR_CONTROL)
 
 
 @pytest.mark.parametrize("slew, load, edge", [
@@ -76,7 +79,7 @@ def test_edge_starts_from_its_own_operating_point():
     assert tran(next(line for line in deck.control if line.startswith("tran")))[1] == pytest.approx(stop, rel=1e-5)
     # Y falls as A falls with B low
     assert any("trig v(a) val=1.65 fall=1" in line and "targ v(y) val=1.65 fall=1" in line for line in deck.control)
-    assert deck.control[-1] == "destroy all" and ".options method=gear" in text
+    assert deck.control[-1] == "destroy all" and ".options method=trap" in text
 
 
 def test_dual_rail_edge_times_the_output_from_both_rails():

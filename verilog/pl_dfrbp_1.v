@@ -15,15 +15,15 @@ module pl_dfrbp_1 (D, CLK, RESET_B, Q, Q_N);
   assign Q_N = ~IQ;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.424, 0.4219);
-    (negedge RESET_B => (Q : 1'b0)) = (0.2571, 0.2571);
+    (posedge CLK => (Q +: D)) = (0.4239, 0.422);
+    (negedge RESET_B => (Q : 1'b0)) = (0.2574, 0.2574);
     (posedge CLK => (Q_N -: D)) = (0.4103, 0.3893);
-    (negedge RESET_B => (Q_N : 1'b1)) = (0.5056, 0.5056);
-    $setuphold(posedge CLK, D, 0.0454, 0.1364);
-    $recrem(posedge RESET_B, posedge CLK, -0.083, 0.1135);
+    (negedge RESET_B => (Q_N : 1'b1)) = (0.5065, 0.5065);
+    $setuphold(posedge CLK, D, 0.0463, 0.1362);
+    $recrem(posedge RESET_B, posedge CLK, -0.0817, 0.1136);
     $width(posedge CLK, 0.2246);
     $width(negedge CLK, 0.2793);
-    $width(negedge RESET_B, 0.293);
+    $width(negedge RESET_B, 0.2949);
   endspecify
 endmodule
 `endcelldefine

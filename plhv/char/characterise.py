@@ -23,6 +23,12 @@ SEARCH_POINTS = [(0, 0), (1, 1), (3, 3), (-2, -2)]
 # inputs of a mux) would otherwise all be swept for a difference of a percent or two.
 NEAR = 0.0
 
+# A state whose search delays all lie within this share of a chosen state's is the same
+# edge: in a pass-transistor mux the unselected data inputs sit behind an off pass
+# device, and such states agree to a few parts in ten thousand. Across the whole grid
+# they then stay within the step bound (0.5 % or 1 ps) of each other.
+SAME = 0.001
+
 # A fastest side state gets its own conditional arc once it is this much faster than the
 # slowest at some search point
 SPREAD = 0.05
@@ -101,14 +107,24 @@ def fastest(delays):
     return min(range(len(delays)), key=lambda index: (score[index], index))
 
 
-def candidates(delays, near=NEAR):
-    """Indices of the states that are slowest, or within near of it, at some search point."""
-    scores(delays)
+def candidates(delays, near=NEAR, same=SAME):
+    """Indices of the states that are slowest, or within near of it, at some search point.
+
+    A state whose delays lie within same of an already chosen state's at every search
+    point is that state's edge again and is left out; the slower by score is chosen
+    first, and the first one wins a tie.
+    """
+    score = scores(delays)
     found = set()
     for point in range(len(delays[0])):
         peak = max(row[point] for row in delays)
         found |= {index for index, row in enumerate(delays) if row[point] >= (1 - near) * peak}
-    return sorted(found)
+    chosen = []
+    for index in sorted(found, key=lambda index: (-score[index], index)):
+        if not any(all(abs(mine - theirs) <= same * theirs for mine, theirs in zip(delays[index], delays[other]))
+                   for other in chosen):
+            chosen.append(index)
+    return sorted(chosen)
 
 
 def distinct(fast, slow, spread=SPREAD):

@@ -1,8 +1,12 @@
 """Characterisation of a flip-flop: clock and clear arcs, constraint searches, pulse widths and leakage.
 
-Every transient sets the stored state itself before its event: the clear is held low at
-time 0, so the operating point is the cleared state, and a clock pulse stores a one
-where the event needs it. A bistable cell has no operating point of its own to start from.
+Every transient starts from a DC operating point in the stored state its event needs. A
+bistable cell has two such points, so the state is chosen, not left to the solver: for a
+stored zero the clear is held low at time 0, so the operating point is the cleared state,
+and for a stored one the deck carries a .nodeset of every net in the state that one
+transient with a clock pulse stored at the start of the corner. Every transient from a
+stored one checks its true output at CLEAR_AT, before any edge, and refuses to go on
+without the one.
 """
 
 import math
@@ -13,9 +17,9 @@ from pathlib import Path
 
 from .sim import DELAY_AT, ERROR_CONTROL, SEARCH, SLEW_HIGH, SLEW_LOW, CharError, Cost, Deck, ramp_time, run
 
-# Prefix that stores the state: the clear rises at CLEAR_AT, and for a stored one the
-# clock pulses from PULSE_AT for PULSE_WIDTH with the data high. Every prefix edge has a
-# 20-80% slew of PREFIX_SLEW.
+# Prefix: for a stored zero the clear rises at CLEAR_AT. The one transient that stores a
+# one for the .nodeset raises the clear too and pulses the clock from PULSE_AT for
+# PULSE_WIDTH with the data high. Every prefix edge has a 20-80% slew of PREFIX_SLEW.
 CLEAR_AT = 0.1e-9
 PULSE_AT = 0.5e-9
 PULSE_WIDTH = 0.8e-9
@@ -62,8 +66,10 @@ def edge(time, start, end, slew):
 class Waves:
     """Piecewise-linear levels per pin, as 0/1 values, turned into volts by the deck."""
 
-    def __init__(self, pins, levels):
+    def __init__(self, pins, levels, held=0):
         self.points = {pin: [(0.0, levels[pin])] for pin in pins}
+        # 1 when the transient starts from the stored one of the deck's .nodeset
+        self.held = held
 
     def move(self, pin, time, value, slew):
         last = self.points[pin][-1][1]
@@ -147,13 +153,19 @@ class FlopResult:
 
 
 class Runner:
-    """Runs probes in decks of one group, counting cost, on behalf of a search or a sweep."""
+    """Runs probes in decks of one group, counting cost, on behalf of a search or a sweep.
+
+    Probes from a stored one go into a deck of their own, which carries the .nodeset of
+    that state (held, set once per corner by held_state).
+    """
 
     def __init__(self, spec, corner, netlist, folder, cost, progress=None, steps=ERROR_CONTROL):
         self.spec, self.corner, self.netlist, self.folder = spec, corner, netlist, Path(folder)
         self.cost, self.progress, self.steps = cost, progress, steps
         self.rounds = {}
         self.lock = threading.Lock()
+        self.held = None
+        self.true = next(output for output, function in spec.outputs.items() if function == "IQ")
 
     def run(self, group, probes, steps=None, full=False):
         if not probes:
@@ -161,26 +173,48 @@ class Runner:
         with self.lock:
             number = self.rounds.get(group, 0)
             self.rounds[group] = number + 1
+        found = {}
+        for held in (0, 1):
+            mine = [probe for probe in probes if probe.waves.held == held]
+            if mine:
+                folder = self.folder / (f"{group}.{number}" + (".held" if held else ""))
+                found.update(self._deck(folder, mine, steps, full, held))
+        return found
+
+    def _deck(self, folder, probes, steps, full, held):
         deck = FlopDeck(self.spec, self.corner, self.netlist, steps or self.steps)
         deck.full = full
+        if held:
+            if not self.held:
+                raise CharError(f"{folder}: a probe from a stored one before the stored state was found")
+            deck.nodeset = self.held
         for probe in probes:
+            if held:
+                probe = Probe(probe.key, probe.waves, probe.stop, probe.load, probe.measures + [
+                    ("held", f"find v({self.true.lower()}) at={CLEAR_AT:.6g}")])
             deck.sequence(probe)
         if self.progress:
             self.progress.begin(deck.transients)
-        values, missing, seconds = run(deck, self.folder / f"{group}.{number}", strict=False)
+        values, missing, seconds = run(deck, folder, strict=False)
         points = sum(int(value) for (key, name), value in values.items() if name == "points")
         with self.lock:
             self.cost.add(Cost(deck.transients, points, seconds))
         if self.progress:
             self.progress.step(deck.transients)
-        lost = [item for item in missing if item[1] == "points"]
+        lost = [item for item in missing if item[1] in ("points", "held")]
         if lost:
-            raise CharError(f"{self.folder / group}: transient {lost[0][0]} gave no result")
+            raise CharError(f"{folder}: transient {lost[0][0]} gave no result")
         found = {}
         for (key, name), value in values.items():
             found.setdefault(key, {})[name] = value
         for key, name in missing:
             found.setdefault(key, {})[name] = None
+        if held:
+            vdd = self.corner.vdd
+            for key, names in found.items():
+                if abs(names["held"] - vdd) > QUIET * vdd:
+                    raise CharError(f"{folder}: transient {key} started without its stored one"
+                                    f" ({self.true} at {names['held']:.3g} V)")
         return found
 
 
@@ -198,24 +232,38 @@ class Flop:
         """Waves that store `stored`, then raise the clock if asked (storing the same value
         again) and move the data, all done a second before the event.
 
-        With clear low the state is the cleared one and the clear never rises.
+        With clear low the state is the cleared one and the clear never rises. A stored
+        one comes from the deck's .nodeset, with the clear high and the data high from
+        time 0.
         """
         flop = self.flop
         if stored and not clear:
             raise CharError("a stored one with the clear held low")
         levels = {pin: 0 for pin in self.spec.inputs}
         levels[flop.data] = stored
-        waves = Waves(self.spec.inputs, levels)
+        levels[flop.clear] = stored
+        waves = Waves(self.spec.inputs, levels, held=stored)
         if clear:
             waves.move(flop.clear, CLEAR_AT, 1, PREFIX_SLEW)
-        if stored:
-            waves.move(flop.clock, PULSE_AT, 1, PREFIX_SLEW)
-            waves.move(flop.clock, PULSE_AT + PULSE_WIDTH, 0, PREFIX_SLEW)
         if clock:
             waves.move(flop.clock, CLOCK_AT, 1, PREFIX_SLEW)
         if data is not None:
             waves.move(flop.data, DATA_AT, data, PREFIX_SLEW)
         return waves
+
+    def store_one(self, nets, outputs):
+        """The transient that stores a one with a clock pulse and reads every net once it has settled."""
+        flop = self.flop
+        levels = {pin: 0 for pin in self.spec.inputs}
+        levels[flop.data] = 1
+        waves = Waves(self.spec.inputs, levels)
+        waves.move(flop.clear, CLEAR_AT, 1, PREFIX_SLEW)
+        waves.move(flop.clock, PULSE_AT, 1, PREFIX_SLEW)
+        waves.move(flop.clock, PULSE_AT + PULSE_WIDTH, 0, PREFIX_SLEW)
+        stop = READY + 5e-9
+        measures = [(f"v_{net}", f"find v(xdut.{net}) at={stop * 0.999:.6g}") for net in nets]
+        measures += [(f"v_{output}", f"find v({output}) at={stop * 0.999:.6g}") for output in outputs]
+        return Probe("store1", waves, stop, 1e-15, measures)
 
     @staticmethod
     def event(load, *edges):
@@ -531,7 +579,9 @@ def characterise_flop(spec, corner, netlist, folder, slews, loads, search_points
 
         return drive(pulses, pulse_probe, runner, "widths", pulse_judge)
 
-    # Everything but the constraints runs side by side; they need the clock-to-output delays
+    # The stored one every later transient from a one starts in; then everything but the
+    # constraints runs side by side, because they need the clock-to-output delays
+    runner.held = held_state(flop, runner)
     try:
         leak_run = pool.submit(leakage, flop, runner, figures)
         capture_runs = {value: pool.submit(capture, value) for value in (1, 0)}
@@ -641,18 +691,28 @@ def need(found, key, names):
 def constraint_table(flop, runner, kind, value, slews, load, reference, vdd):
     """7 x 7 constraint in seconds: rows by clock slew, columns by the pin's slew.
 
-    Column 0 of every row starts from a wide window, column 1 from its left neighbour's
-    result and later columns from the line through the two before, all rows side by side.
+    Column 0 runs down the rows, one at a time: row 0 from a wide window, row 1 from row
+    0's result and later rows from the line through the two above. Every later column runs
+    all rows side by side, column 1 from its left neighbour's result and later columns from
+    the line through the two before.
     """
     rows = [[None] * len(slews) for _ in slews]
     group = f"{kind}{value}"
-    for column, pin_slew in enumerate(slews):
+    plan = [(0, {row}) for row, _ in enumerate(slews)] + [(column, None) for column in range(1, len(slews))]
+    for column, only in plan:
+        pin_slew = slews[column]
         searches = {}
         for row, _ in enumerate(slews):
+            if only is not None and row not in only:
+                continue
             if column >= 2:
                 searches[row] = window(rows[row][column - 1], rows[row][column - 2], slews[column - 2:column + 1])
+            elif column == 1:
+                searches[row] = window(rows[row][0])
+            elif row >= 2:
+                searches[row] = window(rows[row - 1][0], rows[row - 2][0], slews[row - 2:row + 1])
             else:
-                searches[row] = window(rows[row][column - 1] if column else None)
+                searches[row] = window(rows[row - 1][0] if row else None)
 
         def probe_of(row, offset, column=column, pin_slew=pin_slew):
             key = f"{kind[:3]}{value}r{row}c{column}n{searches[row].probes}"
@@ -696,6 +756,20 @@ def inner_nets(netlist, name):
             raise CharError(f"{netlist}: cannot read the nets of {words[0]}")
         nets |= {word.lower() for word in words[1:1 + count]}
     return sorted(nets - ports - {"0"})
+
+
+def held_state(flop, runner):
+    """Every net's voltage once a clock pulse has stored a one, for the .nodeset of later decks."""
+    spec, vdd = flop.spec, flop.vdd
+    nets = inner_nets(runner.netlist, spec.name)
+    outputs = [output.lower() for output in spec.outputs]
+    found = runner.run("store", [flop.store_one(nets, outputs)], full=True)
+    values = need(found, "store1", [f"v_{net}" for net in nets + outputs])
+    if abs(values[f"v_{flop.true.lower()}"] - vdd) > QUIET * vdd:
+        raise CharError(f"{spec.name}: the clock pulse did not store a one ({flop.true} at {values[f'v_{flop.true.lower()}']:.3g} V)")
+    held = {f"xdut.{net}": values[f"v_{net}"] for net in nets}
+    held.update({output: values[f"v_{output}"] for output in outputs})
+    return held
 
 
 def leakage(flop, runner, figures):

@@ -74,8 +74,8 @@ class Steps:
         return f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"
 
 
-ERROR_CONTROL = Steps("error-control", "method=gear reltol=1e-4 chgtol=1e-16 trtol=0.5", divisions=20)
-SEARCH = Steps("search", "method=gear reltol=3e-3 chgtol=1e-16 trtol=0.45", divisions=7)
+ERROR_CONTROL = Steps("error-control", "method=trap reltol=1e-3 chgtol=1e-16 trtol=0.05", divisions=20)
+SEARCH = Steps("search", "method=trap reltol=3e-3 chgtol=1e-16 trtol=0.45", divisions=7)
 CAPPED = Steps("capped")
 POLICIES = {policy.name: policy for policy in (ERROR_CONTROL, SEARCH, CAPPED)}
 
