@@ -162,7 +162,10 @@ Findings of the review of the revision
        1,250 of process CPU for the whole of ``make all``), against 3,002 of
        process CPU for the first characteriser on the same machine and
        netlists. ``make bench-char`` prints the figures; the projection is in
-       README.
+       README. ``make lib`` on commit 4665432, with the trapezoidal rule,
+       a ``.nodeset`` for a flip-flop's stored one and repeated mux edges
+       left out: 962 core-seconds for the same four cells and 2,855 for all
+       eight (4,116 in the 8-core CI of commit 52ab613).
    * - 14
      - 120 minutes of CI on 2 cores is a time-out that no pending row covers.
      - high

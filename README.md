@@ -84,39 +84,40 @@ the Makefile sets.
 prints, per cell and corner, the transients, the time points and the
 core-seconds of ngspice, with the total. `BENCH_CORNERS=typ_3p30V_25C` or
 `JOBS=2` narrow it. `make all` prints the same table. The figures below come
-from `make all` on commit dd647bd with this machine's 8 cores, and the rows
-of `pl_inv_4`, `pl_buf_2` and all eight cells from the build stage of the
-8-core CI run on commit 52ab613. In the 2-core CI run on commit d244c14 the
-first six cells' 24,572 transients took 3,752 core-seconds in 1,888 s.
+from `make lib` on commit 4665432 with this machine's 8 cores
+(2026-12-20), after the sweeps moved to the trapezoidal rule, flip-flop
+transients began from a stored one's `.nodeset` and repeated mux edges were
+left out (`doc/characterisation.md`). The previous column is the build stage
+of the 8-core CI run on commit 52ab613.
 
-| cell | transients (three corners) | core-seconds (typ + slow + fast) |
-|---|---|---|
-| `pl_inv_1` | 294 | 3 |
-| `pl_xor2_cpl_1` | 696 | 39 (13 + 12 + 14) |
-| `pl_mux4_1` | 6,349 | 1,035 (351 + 323 + 361) |
-| `pl_mux4_cpl_1` | 10,224 | 1,057 (341 + 326 + 390) |
-| `pl_dfrbp_1` | 7,009 | 1,723 (548 + 521 + 654) |
-| all six cells | 24,572 | 3,856, in 517 s on 8 cores |
-| `pl_inv_4` | 294 | 9 (3 + 3 + 3) |
-| `pl_buf_2` | 294 | 9 (3 + 3 + 3) |
-| all eight cells | 25,160 | 4,116, in 566 s on 8 cores |
+| cell | transients (three corners) | core-seconds (typ + slow + fast) | before |
+|---|---|---|---|
+| `pl_inv_1` | 294 | 3 (1 + 1 + 1) | 3 |
+| `pl_xor2_cpl_1` | 744 | 38 (12 + 11 + 15) | 39 |
+| `pl_mux4_1` | 6,397 | 921 (316 + 285 + 320) | 1,035 |
+| `pl_mux4_cpl_1` | 8,160 | 734 (240 + 216 + 278) | 1,057 |
+| `pl_dfrbp_1` | 6,463 | 1,143 (369 + 356 + 418) | 1,723 |
+| `pl_inv_4` | 294 | 9 (3 + 3 + 3) | 9 |
+| `pl_buf_2` | 294 | 9 (3 + 3 + 3) | 9 |
+| all eight cells | 22,646 | 2,855, in 449 s on 8 cores | 4,116, in 566 s |
 
 The first characteriser took 3,002 core-seconds (process CPU) for the first
-four cells on this machine; the same four now take 1,077 of ngspice.
+four cells (`pl_inv_1`, `pl_tap`, `pl_xor2_cpl_1`, `pl_mux4_1`) on this
+machine; the same four now take 962 of ngspice, 3.1 times less.
 
 The planned library holds about 21 cells. We project its cost from the
 measured cells by kind, at three corners:
 
     P = M1 + 5 Mc + 7 X + F + 3 I + M1 / 4
 
-with M1 = 1,035 for the static mux (`pl_mux4_1`), Mc = 1,057 for each
+with M1 = 921 for the static mux (`pl_mux4_1`), Mc = 734 for each
 dual-rail mux (`pl_mux4_cpl_1` now, and the DCVSPG, LEAP, SRPL and EEPL
-muxes of the next steps), X = 39 for each XOR (`pl_xor2_cpl_1` and four
-variants) and each of `pl_nand2_1` and `pl_nor2_1`, F = 1,723 for the
-flip-flop, I = 3 for `pl_inv_1`, `pl_inv_4` and `pl_buf_2`, and a quarter of
-the static mux for `pl_mux2_1`. The tie, filler and tap cells cost nothing.
-That gives P = 8,584 core-seconds, within the 9,600 of the budget: about 18
-minutes on 8 cores and 72 on 2.
+muxes of the next steps), X = 38 for each XOR (`pl_xor2_cpl_1` and four
+variants) and each of `pl_nand2_1` and `pl_nor2_1`, F = 1,143 for the
+flip-flop, I = 9 for each of `pl_inv_1`, `pl_inv_4` and `pl_buf_2` (the
+largest of the three), and a quarter of the static mux for `pl_mux2_1`. The
+tie, filler and tap cells cost nothing. That gives P = 6,257 core-seconds,
+within the 9,600 of the budget: about 13 minutes on 8 cores and 52 on 2.
 
 ## CI stage times
 

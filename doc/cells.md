@@ -280,7 +280,7 @@ The bounds are taken as OpenSTA takes them without case analysis, from
 every arc of the rail whatever its `when`: the greatest for setup and the
 least for hold. A gate-level simulation annotated with COND paths sees only
 the arcs whose `when` holds, and there the select arcs of `pl_mux4_cpl_1`
-are up to 7.9% (typical), 8.8% (slow) and 7.8% (fast) slower than ngspice in
+are up to 7.9% (typical), 8.8% (slow) and 7.7% (fast) slower than ngspice in
 the side states that have no conditional arc of their own, even with the
 rails aligned. The bench prints that figure too, and it stands in
 `signoff/pending`.
@@ -307,10 +307,11 @@ from 200 ps ahead to 200 ps behind in 5 ps steps. Both rails are straight
 ramps of 0.12 ns (20 to 80 %) and every output carries 5 fF, the table point
 of the Verilog delays, on the extracted netlist against the committed
 Liberty. A figure is the last step before the first that fails, and 200 ps is
-the end of the sweep. The table comes from `make railskew` (that is, `python
--m plhv.railskew --write lib/railskew.toml`) on this change, with the Liberty
-of 603cc03, which writes `lib/railskew.toml` and a CSV of every point per
-corner in `build/railskew/`. The fast corner is swept beside the typical and
+the end of the sweep. The table and the COND figures above come from `make
+railskew` (that is, `python -m plhv.railskew --write lib/railskew.toml`) on
+commit 4665432 with that commit's Liberty, and the table was the same with
+the Liberty of 603cc03. It writes `lib/railskew.toml` and a CSV of every
+point per corner in `build/railskew/`. The fast corner is swept beside the typical and
 slow ones because hold is timed there, and it sets the figure.
 
 Other slews move the figure up. With `--point 1 2` (0.05 ns) the fast corner

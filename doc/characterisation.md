@@ -101,6 +101,20 @@ percent or two, such as the unselected data inputs of a mux, may leave a
 table that much short of the true worst case, well inside the 5% that
 sign-off allows.
 
+An edge that is the slowest somewhere is still not swept when its delays lie
+within 0.1% of an edge already chosen at all four search points (`SAME` in
+`plhv/char/characterise.py`): it is that edge again. The slower edge by
+score is chosen first. In `pl_mux4_cpl_1` the unselected data inputs sit
+behind pass devices that are off, so up to four data patterns tie to a few
+parts in ten thousand, and each of them used to get a sweep of its own. On
+the searches and sweeps of a whole-library run made before the rule, leaving
+those edges out changed none of the 2,352 delay and slew entries of
+`pl_mux4_cpl_1`'s unconditional arcs at any corner by more than 0.5% or
+1 ps, and it would have saved 26 to 32 of its 67 to 79 sweeps a corner.
+The candidates of `pl_mux4_1` differ by 0.2% or more at some search point
+and are all still swept. One of them, 0.23% slower than the other at the
+search points, is 5% slower at 3 ns and 0.5 fF, so the share stays small.
+
 Hold timing needs the shortest delay. For each arc and output direction,
 the side state whose edge is fastest at the search points gets an arc of its
 own when it is more than 5% faster than the slowest at some search point.
@@ -115,10 +129,32 @@ from `tests/cases/`.
 ## Time steps
 
 ngspice's truncation error control chooses the time step. The sweep decks
-run with `method=gear reltol=1e-4 chgtol=1e-16 trtol=0.5` and a largest step
-of a 20th of the stop time. The side-state search runs with `reltol=3e-3
-trtol=0.45` and a largest step of a 7th of the stop time, because it only
-has to rank the states.
+run with `method=trap reltol=1e-3 chgtol=1e-16 trtol=0.05` and a largest
+step of a 20th of the stop time. The side-state search runs with
+`method=trap reltol=3e-3 trtol=0.45` and a largest step of a 7th of the stop
+time, because it only has to rank the states.
+
+ngspice holds each step's truncation error to trtol times reltol of a
+capacitor's charge, so the sweep's product is 5e-5, as with the
+`method=gear reltol=1e-4 trtol=0.5` it used until commit 1fff23d. The larger
+reltol only lets each Newton solve stop sooner, and the trapezoidal rule has
+the smaller error constant of the two second-order methods, so ngspice takes
+longer steps for the same error. We re-ran the 62 sweep decks of
+`pl_mux4_1` at the typical and fast corners from the build of commit 1fff23d
+with only the options changed, eight at a time on this machine:
+
+| options | core-seconds | time points | sweep entries outside 0.5% and 1 ps of the capped run |
+|---|---|---|---|
+| `method=gear reltol=1e-4 trtol=0.5` | 659 | 941,755 | 5 of 5,978 |
+| `method=trap reltol=1e-4 trtol=0.5` | 525 | 717,485 | 5 |
+| `method=trap reltol=1e-3 trtol=0.05` | 484 and 492 | 717,479 | 5 |
+| `method=trap reltol=1e-3 trtol=0.1` | 430 | 590,851 | 11 |
+
+The five are the same entries in every row: slews at 3 ns input and 0.5 or
+2 fF, where the capped step is itself off (below). With `trtol=0.1` six more
+fall outside, slews on 160 fF among them, so the sweep keeps `trtol=0.05`.
+The search's options moved from gear to the trapezoidal rule in the same
+way; its delays changed by at most 0.39% on the search decks of both muxes.
 
 The bound was set against the first characteriser's capped step, which fixed
 the largest step at a 25th of the expected output edge (the larger of 5% of
@@ -172,24 +208,45 @@ runs the same into `build/bench-char/` and writes the table to
 |---|---|---|---|---|
 | `make all` on commit 4302f19, three corners, four cells, 8 workers | 7,339 | 1,892,331 | 1,219 | 158 s |
 | the first characteriser (commit 7afa65f) on the same netlists and machine | 4,193 | | 3,002 (process CPU) | 458 s |
+| `make lib` on commit 4665432, three corners, eight cells, 8 workers | 22,646 | 4,625,258 | 2,855 | 449 s |
+| the same run, the first four cells | 7,435 | 1,464,307 | 962 | |
 
 `pl_mux4_1` is 96% of it, at about 390 core-seconds a corner: 512 search
 transients, about 33 swept edges of 49 points and a few dozen capacitance
 transients. Its transients cost 0.18 core-seconds each against 0.065 for
-`pl_xor2_cpl_1` and 0.01 for `pl_inv_1`.
+`pl_xor2_cpl_1` and 0.01 for `pl_inv_1`. In the run of commit 4665432,
+`pl_mux4_1` took 285 to 320 core-seconds a corner, at 0.14 core-seconds a
+transient, and the flip-flop 356 to 418.
 
 ## Flip-flops
 
 A cell whose body holds `always @(posedge CLK or negedge RESET_B)` with a
 clear to zero is read as a flip-flop (`Flop` in `plhv/char/cells.py`), and
-`plhv/char/sequential.py` characterises it. A bistable cell has no
-operating point of its own, so every transient stores its state first. The
-clear is held low at time 0, which makes the operating point the cleared
-state, and it rises at 0.1 ns. Where the event needs a stored one, the clock
-pulses from 0.5 ns to 1.3 ns with the data high. The clock may then rise
-again (storing the same value) and the data move to the level the event
-starts from. Every prefix edge has a 0.1 ns slew, and the measured event
-starts no earlier than 2.3 ns and at least 0.5 ns after the last prefix edge.
+`plhv/char/sequential.py` characterises it. A bistable cell has two DC
+operating points in the same input state, so every transient chooses the
+one it starts from. For a stored zero the clear is held low at time 0, which
+makes the operating point the cleared state, and it rises at 0.1 ns. For a
+stored one, a single transient at the start of each corner stores a one
+with a clock pulse from 0.5 ns to 1.3 ns with the data high, settles for
+5 ns and reads every net. Every later deck that starts from a stored one
+carries those voltages as a `.nodeset`, with the clear and the data high
+from time 0, so its operating point is the stored one, and each of its
+transients reads the true output at 0.1 ns and stops the characteriser if
+the one is not there. The clock may then rise (storing the same value) and
+the data move to the level the event starts from. Every prefix edge has a
+0.1 ns slew, and the measured event starts no earlier than 2.3 ns and at
+least 0.5 ns after the last prefix edge.
+
+Until commit 1fff23d every transient from a stored one ran the clock pulse
+itself. On `pl_dfrbp_1` at the typical corner those transients (setup and
+hold of a falling data, and clock edges storing a zero) then held 438 to
+491 time points against 134 to 177 from the `.nodeset`. With the
+`.nodeset` and the order of column 0 below, the flip-flop's three corners
+took 1,136 core-seconds instead of 1,622, both runs with the trapezoidal
+steps and eight processes at a time on this machine. Clock-to-output and
+clear delays and slews moved by at most 0.49% between the two runs, and
+every constraint by at most 5.7 ps from the committed tables of commit
+1fff23d, inside its search's resolution of 2 ps or 1%.
 
 | figure | event | measured |
 |---|---|---|
@@ -208,20 +265,23 @@ VDD of the value it should store and its clock-to-output delay is at most
 removal probe passes when the output never rises above 10% of VDD. A pulse
 passes when the output ends at the value the pulse should leave. Each
 constraint is the least passing offset (or width), searched by bisection.
-Column 0 of every row (the fastest constrained slew) starts in a window
-from -1 ns to 2 ns. Column 1 starts in a window of 30 ps or 30% of its left
+Column 0 (the fastest constrained slew) runs down the rows one at a time:
+row 0 starts in a window from -1 ns to 2 ns, row 1 in a window around row
+0's result and every later row on the line through the two rows above it,
+with the half-widths below. Column 1 starts in a window of 30 ps or 30% of its left
 neighbour's result on either side, and every later column on the straight
 line through the two results before it, with a half-width of 30 ps, half
 the step the line predicts, a tenth of the centre or 8% of the slew,
 whichever is largest. On `pl_dfrbp_1` at the typical corner this took the
 searches from 2,820 probes to 2,250, and the 8% term, for the bend at slow
-slews, to 2,072. A search stops once its
+slews, to 2,072. Running column 0 down the rows took them from 2,062 to
+1,882 (the runs of the last paragraph but one). A search stops once its
 window is 2 ps or 1% wide with a pass above and a fail below. When every
 probe went one way it tries the untested end of the window and then widens
 it, by 0.1 ns doubling each time. The bounds are counted: at most 32 probes
 and 4 widenings per search, after which the characteriser stops with an
-error. The seven rows of a table run side by side, one ngspice deck a
-round, with the search's looser steps, because a probe only has to pass or
+error. Outside column 0 the seven rows of a table run side by side, one
+ngspice deck a round, with the search's looser steps, because a probe only has to pass or
 fail.
 
 Leakage needs the stored state at DC. A transient stores each state and
