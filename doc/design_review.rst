@@ -129,12 +129,15 @@ Findings of the first review
    * - 12
      - On 2 cores CI was estimated at 115 to 145 minutes.
      - medium
-     - None yet that keeps every check. README records the measured time on
-       each machine, and a run over 60 minutes goes into ``signoff/pending``.
+     - Characterisation, the largest stage, was made cheaper without
+       dropping a check, corner, cell or grid point (finding 13 of the review
+       of the revision, below).
+       README records the measured time on each machine, and a run over 60
+       minutes goes into ``signoff/pending``.
      - ``.ci/run`` under ``taskset -c 0,1`` on a fresh clone, recorded in
-       README's stage table: 50 minutes at commit d244c14 and 66 minutes at
-       commit 1a5b5de, with two cells and a test block more
-       (``plan:review:12``).
+       README's stage table: 50 minutes at commit d244c14, 66 minutes at
+       commit 1a5b5de with two cells and a test block more, and 52 minutes at
+       commit 32031d1 with the same cells.
 
 Findings of the review of the revision
 --------------------------------------
@@ -173,8 +176,9 @@ Findings of the review of the revision
        ``signoff/pending``; a run past the hard stop is cut in cost, never in
        corners, cells or grid points.
      - ``.ci/run`` under ``taskset -c 0,1``, recorded in README: 50 minutes
-       at commit d244c14 and 66 minutes at commit 1a5b5de, which stands in
-       ``signoff/pending`` as ``plan:review:12``.
+       at commit d244c14, 66 minutes at commit 1a5b5de, and 52 minutes at
+       commit 32031d1 once characterisation was cut (build stage 1,464 s
+       against 2,339 s).
    * - 15
      - Two of three ways to characterise pass inputs cannot pass both the path
        bench and sign-off, and the bench left out the fast corner.

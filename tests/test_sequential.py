@@ -253,3 +253,83 @@ def test_constraint_probe_moves_the_data_the_named_way(kind, value, edge):
     # The last data edge ends at the named level
     assert probe.waves.points["D"][-1][1] == edge
     assert (sequential.table_name(kind, value) == "rise_constraint") == (edge == 1)
+
+
+# Decks from a stored one
+
+def held_runner(tmp_path, monkeypatch, held_volts):
+    """A Runner whose ngspice gives every probe a delay and the true output at held_volts."""
+    decks = []
+
+    def fake_run(deck, folder, strict=True):
+        decks.append((Path(folder).name, deck))
+        values = {(key, name): (held_volts if name == "held" else 1.0) for key, name in deck.expected}
+        return values, [], 0.1
+
+    monkeypatch.setattr(sequential, "run", fake_run)
+    runner = sequential.Runner(DFF, TYPICAL, CASES / "dff_reset.spice", tmp_path, sequential.Cost())
+    return runner, decks
+
+
+def probes(flop):
+    return [flop.capture("c0", 0, 0.12e-9, 5e-15),   # stores a zero over a one: from the .nodeset
+            flop.capture("c1", 1, 0.12e-9, 5e-15)]   # stores a one over a zero: from the clear
+
+
+def test_probes_from_a_stored_one_run_in_their_own_deck_with_the_nodeset(tmp_path, monkeypatch):
+    runner, decks = held_runner(tmp_path, monkeypatch, TYPICAL.vdd)
+    runner.held = {"xdut.s1": 3.3, "q": 3.3}
+    found = runner.run("clock", probes(sequential.Flop(DFF, TYPICAL)))
+    assert [name for name, _ in decks] == ["clock.0", "clock.0.held"]
+    cleared, held = decks[0][1], decks[1][1]
+    assert cleared.nodeset is None and held.nodeset == runner.held
+    assert ".nodeset v(q)=3.3 v(xdut.s1)=3.3" in held.text()
+    assert any(line.startswith("meas tran c0_held find v(q) at=1e-10") for line in held.control)
+    assert not any("held" in line for line in cleared.control)
+    assert set(found) == {"c0", "c1"}
+
+
+@pytest.mark.parametrize("volts, fails", [(3.3 * 0.91, False), (3.3 * 0.89, True), (0.0, True)])
+def test_a_stored_one_that_is_not_there_stops_the_cell(tmp_path, monkeypatch, volts, fails):
+    # 10 % of VDD is the margin: just inside, just past, and the cleared state
+    runner, _ = held_runner(tmp_path, monkeypatch, volts)
+    runner.held = {"q": 3.3}
+    if fails:
+        with pytest.raises(CharError, match="started without its stored one"):
+            runner.run("clock", probes(sequential.Flop(DFF, TYPICAL)))
+    else:
+        runner.run("clock", probes(sequential.Flop(DFF, TYPICAL)))
+
+
+def test_a_stored_one_before_its_state_was_found_fails(tmp_path, monkeypatch):
+    runner, _ = held_runner(tmp_path, monkeypatch, TYPICAL.vdd)
+    with pytest.raises(CharError, match="before the stored state was found"):
+        runner.run("clock", probes(sequential.Flop(DFF, TYPICAL)))
+
+
+def test_a_held_result_missing_fails(tmp_path, monkeypatch):
+    def fake_run(deck, folder, strict=True):
+        values = {(key, name): 1.0 for key, name in deck.expected if name != "held"}
+        return values, [(key, name) for key, name in deck.expected if name == "held"], 0.1
+
+    monkeypatch.setattr(sequential, "run", fake_run)
+    runner = sequential.Runner(DFF, TYPICAL, CASES / "dff_reset.spice", tmp_path, sequential.Cost())
+    runner.held = {"q": 3.3}
+    with pytest.raises(CharError, match="transient c0 gave no result"):
+        runner.run("clock", probes(sequential.Flop(DFF, TYPICAL)))
+
+
+@pytest.mark.parametrize("volts, fails", [(3.3, False), (0.2, True)])
+def test_the_stored_state_needs_its_one(tmp_path, monkeypatch, volts, fails):
+    def fake_run(deck, folder, strict=True):
+        return {(key, name): (volts if name == "v_q" else 1.0) for key, name in deck.expected}, [], 0.1
+
+    monkeypatch.setattr(sequential, "run", fake_run)
+    flop = sequential.Flop(DFF, TYPICAL)
+    runner = sequential.Runner(DFF, TYPICAL, CASES / "dff_reset.spice", tmp_path, sequential.Cost())
+    if fails:
+        with pytest.raises(CharError, match="did not store a one"):
+            sequential.held_state(flop, runner)
+    else:
+        held = sequential.held_state(flop, runner)
+        assert held["q"] == 3.3 and "xdut.s1" in held and "q_n" in held

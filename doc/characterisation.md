@@ -163,14 +163,22 @@ integration. `make compare-steps` makes the library again with the capped
 step, the same edges and the same side states, and `python -m
 plhv.char.compare` holds every delay and slew entry to 0.5% or 1 ps of it.
 On commit 4302f19 (the first four cells) it found every entry of the
-typical and slow corners inside, and 2 of 7,644 at the fast corner outside:
-the `rise_transition` of `pl_mux4_1` from `S1` at 3 ns input slew and 0.5 fF,
-1.35 ps (3.8%) short of the capped run. There the capped step (10 ps on a
-35 ps edge) is itself off. In one side state a tenth of it gives 34.07 ps,
-a fiftieth 34.07 ps, our step 34.17 ps and the capped step 35.51 ps. The
-two entries stand in `signoff/pending`. The capped library took 2,922
-core-seconds against 1,219. Looser settings failed this bound. With `reltol=1e-3 trtol=0.15`, which
-sign-off's own decks use, slews on heavy loads came out 0.7% long. The
+typical and slow corners inside, and 2 of 7,644 at the fast corner outside.
+On commit 4665432 (eight cells, trapezoidal steps) it found 23 of 44,100
+outside: 5 at the typical corner, none at the slow one and 18 at the fast
+one. They are 18 slews of `pl_inv_4` and 3 delays of `pl_buf_2` on 70 or
+160 fF, 0.5% to 1.6% from the capped run, and the same 2 slews of
+`pl_mux4_1` at 3 ns input slew and 0.5 fF as before, 1.03 and 1.34 ps
+(2.5% and 3.8%) short. At every one of the 23 the capped step is itself
+off, because it assumes an 8 kohm drive and these edges are faster: a run of
+that transient with a largest step of 0.2 ps and `reltol=1e-6` puts our
+entry within 0.33% of it and the capped entry 0.39% to 4.2% away. In the
+worst `pl_mux4_1` entry, for example, that run gives
+34.06 ps, our step 34.18 ps and the capped step 35.51 ps. The 23 entries
+stand in `signoff/pending`. The capped library of the eight cells took
+8,004 core-seconds (23 minutes on 6 cores) against 2,855 for ours. Before
+the trapezoidal rule, looser settings failed this bound: with gear at
+`reltol=1e-3 trtol=0.15`, which sign-off's own decks use, slews on heavy loads came out 0.7% long. The
 search's choice was checked the same way. Run with the sweep's tolerances,
 it picked the same edges for every arc and the same conditional states at
 all three corners (`build/char/choices.json` of both runs), at 2.2 times the
