@@ -123,29 +123,32 @@ within the 9,600 of the budget: about 13 minutes on 8 cores and 52 on 2.
 ## CI stage times
 
 Measured with `.ci/run` on fresh clones with an empty HOME, on this
-machine's 8 cores at commit 52ab613, and under `taskset -c 0,1` as a 2-core
+machine's 8 cores at commit 1f2b9eb, and under `taskset -c 0,1` as a 2-core
 machine at commit 1a5b5de, before the characterisation changes of commit
-4665432, and at commit 32031d1, after them (2026-12-20). The build is almost
+4665432, and at commit 32031d1, after them (2026-12-20). Commit 1f2b9eb
+differs from 32031d1 in unit tests and documents only. The build is almost
 all characterisation, and the own tests are mostly the rail-skew figures of
 `pl_mux4_cpl_1`, the setup sweep of `pl_dfrbp_1` and the path bench. The
 test blocks are two flows, the central scope's block and the block of every
 cell.
 
-| stage | 8 cores, 52ab613 | 2 cores, 1a5b5de | 2 cores, 32031d1 |
+| stage | 8 cores, 1f2b9eb | 2 cores, 1a5b5de | 2 cores, 32031d1 |
 |---|---|---|---|
-| install (layout environment, uv cache empty) | 23 s | 54 s | 48 s |
-| unit tests | 138 s | 202 s | 160 s |
-| build (GDS, LEF, extraction, Liberty, Verilog) | 579 s | 2,339 s | 1,464 s |
-| test blocks (placed by script, routed) | 260 s | 299 s | 332 s |
-| central gate | 57 s | 222 s | 214 s |
-| whole plhv run, with the faults | 233 s | 483 s | 572 s |
-| own tests (leakage re-simulation, path bench, rail skew, second opinions) | 584 s | 332 s | 345 s |
-| all of `.ci/run` | 31 min | 66 min | 52 min |
+| install (layout environment, uv cache empty) | 20 s | 54 s | 48 s |
+| unit tests | 111 s | 202 s | 160 s |
+| build (GDS, LEF, extraction, Liberty, Verilog) | 288 s | 2,339 s | 1,464 s |
+| test blocks (placed by script, routed) | 226 s | 299 s | 332 s |
+| central gate | 39 s | 222 s | 214 s |
+| whole plhv run, with the faults | 187 s | 483 s | 572 s |
+| own tests (leakage re-simulation, path bench, rail skew, second opinions) | 260 s | 332 s | 345 s |
+| all of `.ci/run` | 19 min | 66 min | 52 min |
 
 In the 2-core run at commit 32031d1 the characterisation took 2,746
 core-seconds in 1,448 s, against 4,601 in 2,324 s at commit 1a5b5de, and
 the first four cells 899 core-seconds, 3.3 times less than the first
-characteriser's 3,002. The same machine is not steady: in the 2-core run at
+characteriser's 3,002. In the 8-core run at commit 1f2b9eb the same
+transients took 2,110 core-seconds in 278 s, and the first four cells 715.
+The same machine is not steady: in the 2-core run at
 commit d244c14 the first six cells' characterisation took 3,752
 core-seconds, and two hours later, at commit 1a5b5de, the same transients
 took 4,582.
