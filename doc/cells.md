@@ -292,7 +292,9 @@ window between the two bounds is as wide as the skew itself. Over the whole
 sweep STA's latest arrival is never more than 0.4 % early. What ends the figure
 is the hold bound: the output that follows the earlier rail arrives up to
 11 % of its arc before the earlier rail plus that arc at the typical corner,
-and up to 9 % at the fast corner.
+and up to 9 % at the fast corner. These three figures are the largest
+setup and hold errors in the CSVs of the rail-skew run of commit 4665432
+(0.34 %, 10.86 % and 8.79 %).
 
 | cell | corner | complement lagging (ps) | complement leading (ps) |
 |---|---|---|---|
