@@ -261,9 +261,7 @@ class Flop:
         waves.move(flop.clock, PULSE_AT, 1, PREFIX_SLEW)
         waves.move(flop.clock, PULSE_AT + PULSE_WIDTH, 0, PREFIX_SLEW)
         stop = READY + 5e-9
-        measures = [(f"v_{net}", f"find v(xdut.{net}) at={stop * 0.999:.6g}") for net in nets]
-        measures += [(f"v_{output}", f"find v({output}) at={stop * 0.999:.6g}") for output in outputs]
-        return Probe("store1", waves, stop, 1e-15, measures)
+        return Probe("store1", waves, stop, 1e-15, settled_measures(nets, outputs, stop))
 
     @staticmethod
     def event(load, *edges):
@@ -758,17 +756,29 @@ def inner_nets(netlist, name):
     return sorted(nets - ports - {"0"})
 
 
+def settled_measures(nets, outputs, stop):
+    """Every inner net and output, read just before the end of a settling transient."""
+    measures = [(f"v_{net}", f"find v(xdut.{net}) at={stop * 0.999:.6g}") for net in nets]
+    return measures + [(f"v_{output}", f"find v({output}) at={stop * 0.999:.6g}") for output in outputs]
+
+
+def settled_state(found, key, nets, outputs):
+    """The voltages of settled_measures as a .nodeset, keyed by ngspice's node names."""
+    values = need(found, key, [f"v_{net}" for net in nets + outputs])
+    state = {f"xdut.{net}": values[f"v_{net}"] for net in nets}
+    state.update({output: values[f"v_{output}"] for output in outputs})
+    return state
+
+
 def held_state(flop, runner):
     """Every net's voltage once a clock pulse has stored a one, for the .nodeset of later decks."""
     spec, vdd = flop.spec, flop.vdd
     nets = inner_nets(runner.netlist, spec.name)
     outputs = [output.lower() for output in spec.outputs]
     found = runner.run("store", [flop.store_one(nets, outputs)], full=True)
-    values = need(found, "store1", [f"v_{net}" for net in nets + outputs])
-    if abs(values[f"v_{flop.true.lower()}"] - vdd) > QUIET * vdd:
-        raise CharError(f"{spec.name}: the clock pulse did not store a one ({flop.true} at {values[f'v_{flop.true.lower()}']:.3g} V)")
-    held = {f"xdut.{net}": values[f"v_{net}"] for net in nets}
-    held.update({output: values[f"v_{output}"] for output in outputs})
+    held = settled_state(found, "store1", nets, outputs)
+    if abs(held[flop.true.lower()] - vdd) > QUIET * vdd:
+        raise CharError(f"{spec.name}: the clock pulse did not store a one ({flop.true} at {held[flop.true.lower()]:.3g} V)")
     return held
 
 
@@ -801,18 +811,14 @@ def leakage(flop, runner, figures):
             if not levels[clear]:
                 waves.move(clear, READY, 0, PREFIX_SLEW)
             stop = READY + 5e-9
-            measures = [(f"v_{net}", f"find v(xdut.{net}) at={stop * 0.999:.6g}") for net in nets]
-            measures += [(f"v_{output}", f"find v({output}) at={stop * 0.999:.6g}") for output in outputs]
-            probes.append(Probe(key, waves, stop, 1e-15, measures))
+            probes.append(Probe(key, waves, stop, 1e-15, settled_measures(nets, outputs, stop)))
             states.append(({**levels, flop.true: stored}, stored))
     found = runner.run("leakage_states", probes, full=True)
 
     result = {"states": []}
     for index, (state, stored) in enumerate(states):
-        values = need(found, f"l{index}", [f"v_{net}" for net in nets + outputs])
         deck = FlopDeck(spec, flop.corner, runner.netlist, runner.steps)
-        deck.nodeset = {f"xdut.{net}": values[f"v_{net}"] for net in nets}
-        deck.nodeset.update({output: values[f"v_{output}"] for output in outputs})
+        deck.nodeset = settled_state(found, f"l{index}", nets, outputs)
         deck._set({pin: state[pin] for pin in spec.inputs})
         deck.control.append("op")
         deck._echo("op", "i_vdd", "-i(vvdd)")
