@@ -246,10 +246,11 @@ the data move to the level the event starts from. Every prefix edge has a
 least 0.5 ns after the last prefix edge.
 
 Until commit 1fff23d every transient from a stored one ran the clock pulse
-itself. On `pl_dfrbp_1` at the typical corner those transients (setup and
-hold of a falling data, and clock edges storing a zero) then held 438 to
-491 time points against 134 to 177 from the `.nodeset`. With the
-`.nodeset` and the order of column 0 below, the flip-flop's three corners
+itself. On `pl_dfrbp_1` at the typical corner, in the build of that
+commit, the setup and hold probes that store a zero held 438 and 491 time
+points a transient on average, and the clock edges that store a zero 1,352.
+From the `.nodeset`, with the trapezoidal rule, they hold 134, 177 and 462.
+With the `.nodeset` and the order of column 0 below, the flip-flop's three corners
 took 1,136 core-seconds instead of 1,622, both runs with the trapezoidal
 steps and eight processes at a time on this machine. Clock-to-output and
 clear delays and slews moved by at most 0.49% between the two runs, and
