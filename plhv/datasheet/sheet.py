@@ -63,8 +63,10 @@ def function_text(spec, function):
     if not spec.flop:
         return function
     flop = spec.flop
-    stored = f"{flop.data} at the rising {flop.clock} edge, 0 while {flop.clear} is low"
-    return stored if function == "IQ" else f"inverse of {stored}"
+    captured = f"{flop.data} at the rising {flop.clock} edge"
+    if function == "IQ":
+        return f"{captured}, 0 while {flop.clear} is low"
+    return f"inverse of {captured}, 1 while {flop.clear} is low"
 
 
 def collect(names, runner, extracted, lef_folder, points=bench.POINTS, root=ROOT, corner_names=PAGE_CORNERS):

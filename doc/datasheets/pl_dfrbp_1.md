@@ -12,7 +12,7 @@ D flip-flop, positive edge, active-low reset, D on a gate, Q and Q_N from two ma
 | `CLK` | input |  | `CLK` |
 | `RESET_B` | input |  | `RESET_B` |
 | `Q` | output | `D at the rising CLK edge, 0 while RESET_B is low` | `Q` |
-| `Q_N` | output | `inverse of D at the rising CLK edge, 0 while RESET_B is low` | `Q_N` |
+| `Q_N` | output | `inverse of D at the rising CLK edge, 1 while RESET_B is low` | `Q_N` |
 
 ## Size
 
